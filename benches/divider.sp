@@ -1,0 +1,53 @@
+qmod divider testbench
+.include $ROOT/spice/qdiv.spice
+.include $ROOT/spice/pulsegen.spice
+.include $ROOT/spice/qmod_core.spice
+.include $ROOT/spice/qmod.spice
+
+.param bbcm=0.3 lopeak=0.1
+
+* supplies
+vlo vdd_lo 0 {vdd}
+vrf vdd_rf 0 {vdd}
+
+* 2xLO at f2lo through 50 ohm a side
+vlop lo_src_p 0 sin(0 {lopeak} {f2lo} 0 0 0)
+vlon lo_src_n 0 sin(0 {lopeak} {f2lo} 0 0 180)
+rlop lo_src_p lo2x_p 50
+rlon lo_src_n lo2x_n 50
+
+* baseband held at its common mode through 100 ohm a side
+vbb bb_src 0 {bbcm}
+rbip bb_src bbi_p 100
+rbin bb_src bbi_n 100
+rbqp bb_src bbq_p 100
+rbqn bb_src bbq_n 100
+
+xdut vdd_lo vdd_rf 0 lo2x_p lo2x_n bbi_p bbi_n bbq_p bbq_n rf_out
++ 0 0 0 0 0 0 0 0 0 0 0 0 qmod
+rload rf_out 0 50
+
+* Kick the master latch out of its symmetric operating point.
+.ic v(xdut.xcore.i_p)={vdd-0.1} v(xdut.xcore.i_n)={vdd-0.3}
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n)
++ v(xdut.xcore.p0) v(xdut.xcore.p90) v(xdut.xcore.p180) v(xdut.xcore.p270)
+
+* Lock by 5 ns, then at least 17 LO cycles at 4.7 GHz
+tran 1p 14n 0 1p
+let i_p = v(xdut.xcore.i_p)
+let i_n = v(xdut.xcore.i_n)
+let q_p = v(xdut.xcore.q_p)
+let q_n = v(xdut.xcore.q_n)
+let p0 = v(xdut.xcore.p0)
+let p90 = v(xdut.xcore.p90)
+let p180 = v(xdut.xcore.p180)
+let p270 = v(xdut.xcore.p270)
+set wr_vecnames
+set wr_singlescale
+wrdata divider.dat i_p i_n q_p q_n p0 p90 p180 p270
+.endc
+.end

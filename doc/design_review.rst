@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. Each
+finding below was worked as a concrete failing case, fixed in the plan, and
+given a test or run that covers it. Severity is S (serious: a limit or the
+function fails) or M (minor: margin or a budget is lost). Where the covering
+part is not built yet, the row says pending, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - DR-1
+     - A CML-to-CMOS stage made of an NMOS pair and a PMOS mirror cannot pull
+       below its tail node (about 0.67 V at ff_cold, above an inverter
+       threshold of 0.66 V), and a 1% mirror error moves a phase by about 5
+       degrees.
+     - S
+     - Each phase is AC-coupled into an inverter held at its own threshold by
+       an rsil feedback resistor, then a second inverter (``cml2cmos``).
+     - Divider bench prints the narrowest pulse and the smallest gap
+       (``pulse_gap_min_ps``, must not be negative) at 4.7, 4.9 and 5.1 GHz at
+       every corner. The image-rejection mismatch row.
+   * - DR-2
+     - A lattice balun with one inductor to vss and one in series to the load
+       draws about 78 mA from the tank and puts 0.85 V DC on the 50 ohm load.
+     - S
+     - Every inductor of tank and balun returns to vdd_rf, and a series cmim
+       at rf_out blocks DC.
+     - ``supply_power`` at tt, and ``rf_out_dc_mv`` printed by the tx bench.
+   * - DR-3
+     - A Hanning-windowed FFT leaks -6 dB of the wanted tone into the LO bin
+       next to it, and ``.four`` interpolates onto too coarse a grid.
+     - S
+     - A rectangular DFT over exactly one baseband period (53.333 ns),
+       resampled onto 65536 points (``tools/spectrum.py``).
+     - ``tests/test_spectrum.py``: a -40 dBc tone one bin from a 0 dBc tone
+       reads -40 +/- 0.1 dB in both orders; missing and garbled records fail.
+   * - DR-4
+     - The constant-gm reference loses 2.6 dB of driver gm at ss_hot, and the
+       driver input and slower settling cost 1.3 dB more, leaving about -8 dBm.
+     - S
+     - The output chain is planned at ss_hot: a balun input of about 550 ohm
+       differential, a 2 pF coupling capacitor and 5 mA in the driver.
+     - ``output_power`` at every corner.
+   * - DR-5
+     - An order check over zero cycles passes a dead divider, a symmetric
+       operating point can hold a healthy divider metastable, and a dead
+       output makes the SSB margin compare noise bins.
+     - S
+     - ``order_ok`` needs 16 cycles after a fixed lock time with periods of
+       2/f2lo within 2% and a swing floor. Every deck holding the divider
+       kicks the master latch with a .ic. ``ssb_margin_db`` reads -100 below
+       -30 dBm of wanted tone.
+     - ``divider_order`` at every corner and frequency,
+       ``tests/test_phases.py`` (flat outputs, late start and low swing read
+       0), and the planted fault ``slave_not_inverted``.
+   * - DR-6
+     - A start-up row passes a reference stuck at zero current, and a
+       start-up branch that acts only on a supply edge leaves every other
+       bench's operating point in the zero state.
+     - S
+     - ``settle_ns`` is taken against a working value from an operating point
+       forced into the working state, a reference that never starts prints
+       no value, the start-up branch conducts whenever the reference carries
+       no current, and a ramp of 0 starts from the operating point.
+     - ``bias_startup`` at ramps of 0, 10 ns and 100 us at every corner,
+       ``tests/test_settle.py``. A planted fault that removes the start-up
+       branch is pending.
+   * - DR-7
+     - 0.25 degrees of clock-pair error needs 1.7 mV of offset per device, so
+       W·L of 5 um² and L of 0.25 um. Each buffer side then drives about
+       140 fF, which a 1.2 mA input buffer cannot do with a gain of 2.
+     - S
+     - ``lo_buf`` is budgeted at 2.5 mA, the clock-pair term at 0.3 degrees,
+       and every coupling capacitor at five times its gate-side load.
+     - ``divider_order`` at 5.1 GHz at ss_hot, and the image-rejection
+       mismatch row.
+   * - DR-8
+     - The kit draws W and L once per device, so a stage at L = 0.13 um has
+       1.5% drive mismatch however wide it is, and the worst of eight samples
+       falls to 33.1 to 33.6 dBc.
+     - S
+     - Every stage before the final buffer uses L of 0.2 to 0.25 um or four
+       or more separate instances.
+     - ``image_rejection_mismatch`` (eight samples). The longer recorded
+       mismatch run is pending.
+   * - DR-9
+     - With a 3 mA input buffer, 1.06 pF of pulse load and a current-based
+       output-power fix, supply power reaches 17.2 to 22.1 mW.
+     - S
+     - Output power is bought with load impedance, the input buffer is held
+       at 2.5 mA and the driver at 5 mA (15.9 mW planned).
+     - ``supply_power`` at tt.
+   * - DR-10
+     - At ss_cold with a baseband pin at 0.4 V the switches keep only about
+       80 mV of overdrive, so on-resistance and its mismatch rise about four
+       times and counter-IM3 reaches about -53 dBc.
+     - M
+     - The switches are sized at ss_cold with a pin at 0.4 V, and counter-IM3
+       is budgeted from switches and driver together (-50 dBc).
+     - ``counter_im3`` at tt, ``output_power`` and ``image_rejection`` at
+       ss_cold.
+   * - DR-11
+     - The trim LSB follows the reference current, which is about 0.72 of
+       nominal at ss_hot, so a 2 uA LSB covers only -33 dBc of leakage.
+     - M
+     - One LSB is 2.8 uA at tt.
+     - Pending: a trim bench at ss_hot in which each DAC's full scale alone
+       makes -30 dBc or more of LO leakage.
+   * - DR-12
+     - A fault aimed at a tx or model row at every corner adds four
+       whole-circuit runs to CI.
+     - M
+     - Faults aim at short benches, and the one that must move a model figure
+       aims at a model row held at tt. The tx settling time is chosen by
+       measurement.
+     - The CI time recorded at each landing (``doc/design_notes.rst``).
+   * - R2-1
+     - A model whose parameters are read from the same whole-circuit run it is
+       compared with cannot fail: a pulse path modelled at half its real
+       phase gain books the missing phase as switch error, and the total
+       image still matches. Adding the node readings as they stand counts
+       upstream errors twice.
+     - S
+     - The model's switch and driver parameters come from separate short
+       block runs in the same session, keeping the mismatch draw (for
+       example DC on I alone, then Q alone), with upstream errors subtracted.
+       The compared run's summing node and rf_out are never used as inputs.
+     - Pending, with the model bench.
+
+The reviewers also checked and found no fault in two points: mismatch rows run
+at the typical corner only (24 whole-circuit runs for tx and model, not 72),
+and the stretch row of 40 dBc, which all eight samples reach in about 28% of
+seed sets on the plan's numbers and which gates nothing.

@@ -1,0 +1,200 @@
+"""Tests of the divider order and pulse timing measurement."""
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+TOOLS = os.path.join(os.path.dirname(HERE), "tools")
+sys.path.insert(0, TOOLS)
+sys.path.insert(0, HERE)
+
+import phases  # noqa: E402
+import wavegen  # noqa: E402
+
+F2LO = 4.8e9
+LO_PERIOD = 2.0 / F2LO
+STOP = 14e-9
+
+
+def divider_waves(time, q_lag_deg=90.0, swing=0.4, frequency=F2LO / 2, start=0.0):
+    """CML-like phases: i = sin, q lagging by q_lag_deg; flat before start."""
+    angle = 2 * math.pi * frequency * time
+    active = time >= start
+    half = swing / 2
+    i_diff = np.where(active, half * np.sin(angle), 0.0)
+    q_diff = np.where(active, half * np.sin(angle - math.radians(q_lag_deg)), 0.0)
+    base = 1.0
+    return base + i_diff / 2, base - i_diff / 2, base + q_diff / 2, base - q_diff / 2
+
+
+def pulse_train(time, delay, width, edge=20e-12, period=LO_PERIOD / 2 * 2):
+    """A 0 to 1.2 V pulse of the given 50% width every LO period."""
+    phase = np.mod(time - delay, period)
+    rise = np.clip((phase + edge / 2) / edge, 0, 1)
+    fall = np.clip((width + edge / 2 - phase) / edge, 0, 1)
+    value = np.minimum(rise, fall)
+    wrapped = np.clip((phase - period + edge / 2) / edge, 0, 1)
+    return 1.2 * np.maximum(value, wrapped)
+
+
+def pulse_set(time, widths, starts=None):
+    quarter = LO_PERIOD / 4
+    if starts is None:
+        starts = [k * quarter for k in range(4)]
+    return [pulse_train(time, 1e-12 + s, w) for s, w in zip(starts, widths)]
+
+
+class Order(unittest.TestCase):
+    def setUp(self):
+        self.time = wavegen.uneven_time(0.0, STOP)
+
+    def test_good_divider(self):
+        print("  Q lags I by 90 degrees")
+        ok, reason, checked = phases.order_check(self.time, *divider_waves(self.time), F2LO)
+        self.assertEqual(ok, 1, reason)
+        self.assertAlmostEqual(phases.quadrature_error_deg(checked, F2LO), 0.0, delta=0.05)
+
+    def test_quadrature_error_sign(self):
+        print("  Q lags I by 92 degrees")
+        waves = divider_waves(self.time, q_lag_deg=92.0)
+        ok, reason, checked = phases.order_check(self.time, *waves, F2LO)
+        self.assertEqual(ok, 1, reason)
+        self.assertAlmostEqual(phases.quadrature_error_deg(checked, F2LO), 2.0, delta=0.05)
+
+    def test_q_leading_fails(self):
+        print("  Q leads I")
+        waves = divider_waves(self.time, q_lag_deg=-90.0)
+        self.assertEqual(phases.order_check(self.time, *waves, F2LO)[0], 0)
+
+    def test_wrong_frequency_fails(self):
+        print("  outputs at 1.05 times f2lo/2")
+        waves = divider_waves(self.time, frequency=1.05 * F2LO / 2)
+        self.assertEqual(phases.order_check(self.time, *waves, F2LO)[0], 0)
+
+    def test_no_edges_fails(self):
+        print("  flat outputs")
+        flat = np.full_like(self.time, 1.0)
+        ok, reason, _ = phases.order_check(self.time, flat, flat, flat, flat, F2LO)
+        self.assertEqual(ok, 0)
+        self.assertIn("fewer", reason)
+
+    def test_small_swing_fails(self):
+        print("  50 mV of swing")
+        waves = divider_waves(self.time, swing=0.05)
+        self.assertEqual(phases.order_check(self.time, *waves, F2LO)[0], 0)
+
+    def test_late_start_counts_after_lock_only(self):
+        print("  divider starting at 9 ns leaves too few cycles")
+        waves = divider_waves(self.time, start=9e-9)
+        self.assertEqual(phases.order_check(self.time, *waves, F2LO)[0], 0)
+
+
+class Pulses(unittest.TestCase):
+    def setUp(self):
+        self.time = wavegen.uneven_time(0.0, 4e-9)
+
+    def check(self, widths, narrow, wide, gap):
+        narrow_s, wide_s, gap_s = phases.pulse_timing(self.time, pulse_set(self.time, widths), 1e-9, 3e-9)
+        self.assertAlmostEqual(narrow_s, narrow, delta=0.3e-12)
+        self.assertAlmostEqual(wide_s, wide, delta=0.3e-12)
+        self.assertAlmostEqual(gap_s, gap, delta=0.3e-12)
+
+    def test_equal_pulses(self):
+        quarter = LO_PERIOD / 4
+        print(f"  four pulses of 95 ps in quarters of {quarter * 1e12:.2f} ps")
+        self.check([95e-12] * 4, 95e-12, 95e-12, quarter - 95e-12)
+
+    def test_narrowest_and_gap_either_order(self):
+        quarter = LO_PERIOD / 4
+        print("  short pulse first at p0, then at p270")
+        self.check([90e-12, 95e-12, 95e-12, 97e-12], 90e-12, 97e-12, quarter - 97e-12)
+        self.check([97e-12, 95e-12, 95e-12, 90e-12], 90e-12, 97e-12, quarter - 97e-12)
+
+    def test_overlap_gives_negative_gap(self):
+        quarter = LO_PERIOD / 4
+        self.check([quarter + 5e-12] * 4, quarter + 5e-12, quarter + 5e-12, -5e-12)
+
+    def test_dead_pulse_fails(self):
+        pulses = pulse_set(self.time, [95e-12] * 4)
+        pulses[2] = np.zeros_like(self.time)
+        with self.assertRaises(phases.WaveError):
+            phases.pulse_timing(self.time, pulses, 1e-9, 3e-9)
+
+
+class CommandLine(unittest.TestCase):
+    def run_tool(self, path, f2lo="4.8e9"):
+        environment = dict(os.environ)
+        environment.pop("SIGNOFF_F2LO", None)
+        if f2lo is not None:
+            environment["SIGNOFF_F2LO"] = f2lo
+        return subprocess.run([sys.executable, os.path.join(TOOLS, "phases.py"), path],
+                              capture_output=True, text=True, env=environment)
+
+    def write_record(self, directory, q_lag_deg=90.0, drop=None, flat_pulses=False):
+        time = wavegen.uneven_time(0.0, STOP)
+        i_p, i_n, q_p, q_n = divider_waves(time, q_lag_deg=q_lag_deg)
+        columns = {"i_p": i_p, "i_n": i_n, "q_p": q_p, "q_n": q_n}
+        for name, wave in zip(phases.PULSES, pulse_set(time, [95e-12] * 4)):
+            columns[name] = np.zeros_like(time) if flat_pulses else wave
+        if drop:
+            del columns[drop]
+        path = os.path.join(directory, "divider.dat")
+        wavegen.write(path, time, columns)
+        return path
+
+    def printed(self, result):
+        return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+    def test_good_record(self):
+        with tempfile.TemporaryDirectory() as directory:
+            result = self.run_tool(self.write_record(directory))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        printed = self.printed(result)
+        self.assertEqual(printed["order_ok"], "1")
+        self.assertAlmostEqual(float(printed["pulse_width_min_ps"]), 95.0, delta=0.3)
+
+    def test_reversed_record_prints_zero(self):
+        with tempfile.TemporaryDirectory() as directory:
+            result = self.run_tool(self.write_record(directory, q_lag_deg=270.0))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(self.printed(result)["order_ok"], "0")
+
+    def test_dead_pulses_keep_order(self):
+        print("  divider running, pulses flat")
+        with tempfile.TemporaryDirectory() as directory:
+            result = self.run_tool(self.write_record(directory, flat_pulses=True))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        printed = self.printed(result)
+        self.assertEqual(printed["order_ok"], "1")
+        self.assertNotIn("pulse_gap_min_ps", printed)
+        self.assertIn("no rising edge", result.stderr)
+
+    def test_missing_frequency_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            result = self.run_tool(self.write_record(directory), f2lo=None)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            result = self.run_tool(self.write_record(directory, drop="q_n"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_missing_file_fails(self):
+        self.assertNotEqual(self.run_tool("/nonexistent/divider.dat").returncode, 0)
+
+    def test_garbled_file_fails(self):
+        result = self.run_tool(os.path.join(HERE, "cases", "garbled_divider.dat"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,145 @@
+"""Phase order of the divider and pulse timing at the switch gates."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from waves import WaveError, fail, load, parameter
+
+CYCLES = 16
+LOCK_S = 5e-9
+PERIOD_TOLERANCE = 0.02
+SWING_FLOOR_V = 0.2
+ORDER = ("I", "Q", "Ib", "Qb")
+PULSES = ("p0", "p90", "p180", "p270")
+PULSE_WINDOW_PERIODS = 8
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level, found by linear interpolation."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_events(time, i_p, i_n, q_p, q_n):
+    differential_i = i_p - i_n
+    differential_q = q_p - q_n
+    events = []
+    for name, wave, rising in (("I", differential_i, True), ("Ib", differential_i, False),
+                               ("Q", differential_q, True), ("Qb", differential_q, False)):
+        events += [(t, name) for t in crossings(time, wave, 0.0, rising)]
+    return sorted(events)
+
+
+def order_check(time, i_p, i_n, q_p, q_n, f2lo, lock=LOCK_S, cycles=CYCLES,
+                floor=SWING_FLOOR_V):
+    """1 when cycles consecutive LO cycles after lock rise I, Q, Ib, Qb in order,
+    with periods of 2/f2lo within the tolerance and swings above the floor.
+    Returns (ok, reason, events of the checked cycles)."""
+    events = [event for event in phase_events(time, i_p, i_n, q_p, q_n) if event[0] >= lock]
+    first = next((index for index, event in enumerate(events) if event[1] == "I"), None)
+    needed = 4 * (cycles + 1)
+    if first is None or len(events) - first < needed:
+        return 0, f"fewer than {cycles + 1} cycles of edges after {lock * 1e9:g} ns", []
+    checked = events[first:first + needed]
+
+    names = [name for _, name in checked]
+    if names != list(ORDER) * (cycles + 1):
+        return 0, f"edges out of order: {' '.join(names[:12])} ...", checked
+
+    period = 2.0 / f2lo
+    for name in ORDER:
+        times = np.array([t for t, event_name in checked if event_name == name])
+        worst = np.max(np.abs(np.diff(times) / period - 1.0))
+        if worst > PERIOD_TOLERANCE:
+            return 0, f"{name} period off by {worst * 100:.1f}%", checked
+
+    window = (time >= checked[0][0]) & (time <= checked[-1][0])
+    for name, wave in (("I", i_p - i_n), ("Q", q_p - q_n)):
+        swing = np.ptp(wave[window])
+        if swing < floor:
+            return 0, f"{name} swing {swing * 1e3:.0f} mV below {floor * 1e3:.0f} mV", checked
+    return 1, "", checked
+
+
+def quadrature_error_deg(checked, f2lo):
+    """Mean delay of Q after I, as degrees away from 90 at the LO."""
+    period = 2.0 / f2lo
+    rises_i = [t for t, name in checked if name == "I"]
+    rises_q = [t for t, name in checked if name == "Q"]
+    delays = [q - i for i, q in zip(rises_i, rises_q)]
+    return 360.0 * np.mean(delays) / period - 90.0
+
+
+def pulse_timing(time, pulses, start, stop):
+    """Narrowest and widest pulse, and the smallest gap from one pulse's fall
+    to the next pulse's rise, for pulses rising inside start..stop (seconds)."""
+    rises, falls = [], []
+    for name, wave in zip(PULSES, pulses):
+        level = 0.5 * (np.max(wave) + np.min(wave))
+        rises.append(crossings(time, wave, level, True))
+        falls.append(crossings(time, wave, level, False))
+        if not np.any((rises[-1] >= start) & (rises[-1] <= stop)):
+            raise WaveError(f"pulse {name} has no rising edge in the window")
+
+    widths, gaps = [], []
+    for index in range(len(PULSES)):
+        next_rises = rises[(index + 1) % len(PULSES)]
+        for rise in rises[index][(rises[index] >= start) & (rises[index] <= stop)]:
+            later_falls = falls[index][falls[index] > rise]
+            if len(later_falls) == 0:
+                continue
+            widths.append(later_falls[0] - rise)
+            later_rises = next_rises[next_rises > rise]
+            if len(later_rises):
+                gaps.append(later_rises[0] - later_falls[0])
+    if not widths or not gaps:
+        raise WaveError("no complete pulse in the window")
+    return min(widths), max(widths), min(gaps)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", nargs="?", default="divider.dat")
+    parser.add_argument("--f2lo", type=float, help="2xLO frequency in Hz (default: SIGNOFF_F2LO)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        f2lo = arguments.f2lo if arguments.f2lo is not None else parameter("SIGNOFF_F2LO")
+        path = arguments.file
+        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+        time, waves = load(path, ["i_p", "i_n", "q_p", "q_n"] + list(PULSES))
+    except WaveError as error:
+        fail(str(error))
+
+    ok, reason, checked = order_check(time, *waves[:4], f2lo)
+    print(f"order_ok = {ok}")
+    if not ok:
+        print(f"divider order: {reason}", file=sys.stderr)
+        return
+    print(f"quadrature_error_deg = {quadrature_error_deg(checked, f2lo):.3f}")
+
+    # Time the pulses at the end of the record, where they have settled
+    # Report dead pulses without voiding the divider's own figure
+    start = time[-1] - PULSE_WINDOW_PERIODS * 2.0 / f2lo
+    try:
+        narrow, wide, gap = pulse_timing(time, waves[4:], start, time[-1])
+    except WaveError as error:
+        print(f"pulses: {error}", file=sys.stderr)
+        return
+    print(f"pulse_width_min_ps = {narrow * 1e12:.2f}")
+    print(f"pulse_width_max_ps = {wide * 1e12:.2f}")
+    print(f"pulse_gap_min_ps = {gap * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    main()
