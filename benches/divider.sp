@@ -30,6 +30,10 @@ rload rf_out 0 50
 * Kick the master latch out of its symmetric operating point.
 .ic v(xdut.xcore.i_p)={vdd-0.1} v(xdut.xcore.i_n)={vdd-0.3}
 
+* Hold the summing node at the baseband level in the operating point, where
+* every switch is off and the node would float.
+.ic v(xdut.sum_p)={bbcm} v(xdut.sum_n)={bbcm}
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -46,6 +46,15 @@ Tails above their planned current (open)
    because it is what lets the divider keep 0.12 V of swing at ss_hot and
    5.1 GHz.
 
+Operating point of the divider bench at ss_cold
+   The divider testbench failed its operating point at ss_cold at every
+   frequency ("timestep too small" after gmin and source stepping), so
+   divider_order gave no value there. Every switch is off in the operating
+   point and the summing node floats. The bench now holds that node at the
+   baseband level with ``.ic``, as the tx bench does, and the divider runs
+   in order at 4.7, 4.9 and 5.1 GHz at ss_cold (``signoff sim`` of the
+   divider bench at ss_cold).
+
 Pulse generator and switches
 ----------------------------
 
@@ -80,10 +89,25 @@ No pulses at ss_cold (open)
    PMOS gate biased apart from the NMOS gate) or a CML preamplifier is
    needed.
 
+Pulses overlapping at ff_cold (open)
+   At ff_cold the gap between one pulse's fall and the next pulse's rise is
+   -1.96 ps at 4.7 GHz and -0.41 ps at 4.9 GHz in the divider bench, so two
+   quads conduct together for a moment. The gap is set by the NAND pull-up
+   and the inverter's P/N ratio, which give 15 ps at tt and too little at the
+   fast corner.
+
+Slow settling of the pulse widths (open)
+   In the divider bench at tt and 4.9 GHz the narrowest pulse is 8 ps at 7 ns,
+   37 ps at 9 ns and 64 ps at 11 ns, against 89 ps in a block run that had
+   settled. The converters' self-bias still moves after 10 ns, so the divider
+   bench times the pulses over its last eight LO periods.
+
 Pulse path mismatch over budget (open)
    Eight samples at tt give a rising-edge sigma of 7.1 ps (6.2 degrees) in
    cml2cmos and 1.4 ps in pulse_and, against 0.17 ps and 0.46 ps. The
-   transistors of the converter give 6.0 ps of it.
+   transistors of the converter give 6.0 ps of it. In the whole circuit the
+   eight mismatch samples at tt read -0.8 to 40.7 dBc of image rejection and
+   -20.5 to -49.1 dBc of LO leakage (``signoff run``, schematic).
 
 Summing node heavier than planned
    The two quads' junctions and wire come to 0.205 pF a side, about 0.4 pF
@@ -140,3 +164,75 @@ Stacked NMOS switches starved at ss_cold
    the supply cost 4% of the LSB. Each unit is now switched at its gate
    (an NMOS pass to vbp_trim or a PMOS to vdd_lo), and the sign is steered by
    bulk-at-source PMOS devices, which act as cascodes.
+
+Whole circuit
+-------------
+
+Driver current drifting through the tx window
+   The first tx runs at tt settled 10 ns and then read one baseband period.
+   A copy of the same deck settled 20 ns. The two disagreed by far more than
+   0.2 dB (schematic, tt):
+
+   ================  ===========  ===========
+   figure            settle 10 ns settle 20 ns
+   ================  ===========  ===========
+   ssb_margin_db     29.04        32.66
+   irr_db            35.03        38.18
+   lo_leakage_dbc    -29.33       -33.49
+   cim3_dbc          -41.11       -38.83
+   pout_dbm          -6.72        -7.03
+   supply_mw         19.16        18.73
+   ================  ===========  ===========
+
+   The driver's supply current fell from 7.4 mA to 5.4 mA across the window.
+   In the operating point every pulse is low, so every switch is off and the
+   summing node floats on leakage at 0.216 V. The first pulses pull it to the
+   baseband common mode, and that step reaches the driver gates through the
+   2 pF coupling capacitors and decays through the 8 kohm gate bias (16 ns).
+   The decaying gain modulates the wanted tone, which spreads into the image
+   and LO bins. The testbench now starts the summing node at 0.3 V with
+   ``.ic``. With that change (schematic, tt):
+
+   ================  ===========  ===========
+   figure            settle 10 ns settle 20 ns
+   ================  ===========  ===========
+   ssb_margin_db     45.94        46.50
+   irr_db            53.44        60.27
+   lo_leakage_dbc    -47.99       -47.56
+   cim3_dbc          -45.94       -46.50
+   pout_dbm          -7.69        -7.65
+   supply_mw         17.98        18.01
+   ================  ===========  ===========
+
+   A third copy settled 40 ns (schematic, tt):
+
+   ================  ===========  ===========
+   figure            settle 20 ns settle 40 ns
+   ================  ===========  ===========
+   ssb_margin_db     46.50        45.42
+   irr_db            60.27        67.26
+   lo_leakage_dbc    -47.56       -55.03
+   cim3_dbc          -46.50       -45.42
+   pout_dbm          -7.65        -7.62
+   supply_mw         18.01        18.04
+   ================  ===========  ===========
+
+   Output power and supply power hold within 0.03 dB, but the small tones
+   still move by 1 to 7 dB, so the rule that doubling the settling time moves
+   no figure by more than 0.2 dB is not met (open). Both supply currents
+   still creep by 0.1% (vdd_lo) and 0.8% (vdd_rf) across the 40 ns window,
+   so a slow bias mode remains, most likely vcm, a high-impedance node loaded
+   by the divider's coupling capacitors, which the running clock pairs
+   disturb. The testbench keeps 20 ns until that mode is found, because each
+   doubling adds 20 to 40 CPU minutes to every whole-circuit run. At 40 ns
+   counter-IM3 reads 1.1 dB closer to its limit than at 20 ns.
+
+Run times
+---------
+
+One whole-circuit tx run (73 ns at steps of 1 ps or less) took 15 CPU
+minutes alone and 22 minutes with nine runs on eight cores, against the 5
+minutes planned. The pulse path's 394 separate transistor instances carry
+most of it. ``make check`` took 45 minutes on eight cores (270 CPU minutes):
+37 minutes for the specification rows, of which the twelve tx runs are two
+rounds, and 9 minutes for the two planted faults.

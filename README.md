@@ -21,7 +21,43 @@ bbq_p/n ─► switch_quad Q (p90, p270, crossed) ─┘
 trim_i, trim_q ─► trim_dac ─► bb pins        bias ─► vbn, vcm, ibias_drv, vbp_trim
 ```
 
-RESULTS
+## Results
+
+This is a first cut of every block at the transistor level. Every figure
+below comes from the schematic (no layout is drawn yet), simulated with the
+kit's models by `make check`, which runs `signoff run signoff/qmod.toml`. The
+tx figures at tt are also what `make` prints. Mismatch rows use eight
+fixed-seed samples at tt. A row that is not met stands in `signoff/pending`
+with its reason.
+
+| Row | Limit | tt | Worst, and where | Met |
+|---|---|---|---|---|
+| function_typical (SSB margin) | at least 20 dB at tt | 46.5 dB | | yes |
+| function (SSB margin) | at least 20 dB | 46.5 dB | -100 dB at ss_cold and ss_hot (no output) | no |
+| image_rejection | at least 33 dBc | 60.3 dBc | -1.0 dBc at ss_cold (no output) | no |
+| image_rejection_mismatch | at least 33 dBc, 8 samples | | -0.8 dBc, sample 6 | no |
+| image_rejection_stretch | at least 40 dBc, 8 samples | | -0.8 dBc, sample 6 | stretch |
+| lo_leakage | at most -30 dBc | -47.6 dBc | +0.5 dBc at ss_cold (no output) | no |
+| lo_leakage_mismatch | at most -30 dBc, 8 samples | | -20.5 dBc, sample 6 | no |
+| counter_im3 | at most -45 dBc at tt | -46.5 dBc | | yes |
+| output_power | at least -6 dBm | -7.65 dBm | no output at ss_cold and ss_hot; -2.37 dBm at ff_cold | no |
+| supply_power | at most 17 mW at tt | 18.0 mW | | no |
+| divider_order | 1 at 4.7, 4.9 and 5.1 GHz | 1 | 1 at every corner and frequency | yes |
+| bias_startup | at most 1000 ns | 284 ns (ramp 0) | 427 ns at ss_hot, ramp 0 | yes |
+| pulse_gap (own row) | at least 0 ps | 22.9 ps | no pulses at ss_cold and ss_hot; -1.96 ps at ff_cold | no |
+| model_agreement | at most 2 dB | | the model is not built yet | no |
+
+The circuit works at tt and ff_cold. At 1.08 V (ss_cold and ss_hot) the
+divider still runs, but the self-biased inverters of the CML-to-CMOS
+converters lose their gain and no pulses reach the switches. The converters'
+mismatch also spreads image rejection far below the limit across the
+mismatch samples. `doc/design_notes.rst` gives the causes and the measured
+settling of the tx testbench, and `doc/design_review.rst` the review of the
+plan with the test that covers each finding.
+
+One whole-circuit tx run (73 ns at steps of 1 ps or less, 394 transistors,
+most of them the separate instances of the pulse path) takes 15 to 22 CPU
+minutes, and `make check` about 45 minutes on 8 cores (270 CPU minutes).
 
 ## Ports
 
