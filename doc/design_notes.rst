@@ -232,7 +232,7 @@ Run times
 
 One whole-circuit tx run (73 ns at steps of 1 ps or less) took 15 CPU
 minutes alone and 22 minutes with nine runs on eight cores, against the 5
-minutes planned. The pulse path's 394 separate transistor instances carry
-most of it. ``make check`` took 45 minutes on eight cores (270 CPU minutes):
+minutes planned. The circuit has 394 transistors, 288 of them separate
+instances in the pulse path. ``make check`` took 45 minutes on eight cores (270 CPU minutes):
 37 minutes for the specification rows, of which the twelve tx runs are two
 rounds, and 9 minutes for the two planted faults.
