@@ -233,6 +233,7 @@ Run times
 One whole-circuit tx run (73 ns at steps of 1 ps or less) took 15 CPU
 minutes alone and 22 minutes with nine runs on eight cores, against the 5
 minutes planned. The circuit has 394 transistors, 288 of them separate
-instances in the pulse path. ``make check`` took 45 minutes on eight cores (270 CPU minutes):
-37 minutes for the specification rows, of which the twelve tx runs are two
-rounds, and 9 minutes for the two planted faults.
+instances in the pulse path. ``.ci/run`` on a fresh clone took 43.6 minutes
+on eight cores (280 CPU minutes): 33 minutes for the specification rows, of
+which the twelve tx runs are two rounds, and 10.5 minutes for the two planted
+faults.

@@ -57,7 +57,8 @@ plan with the test that covers each finding.
 
 One whole-circuit tx run (73 ns at steps of 1 ps or less, 394 transistors,
 most of them the separate instances of the pulse path) takes 15 to 22 CPU
-minutes, and `make check` about 45 minutes on 8 cores (270 CPU minutes).
+minutes, and `.ci/run` on a fresh clone took 43.6 minutes on 8 cores (280
+CPU minutes).
 
 ## Ports
 
