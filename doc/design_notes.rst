@@ -49,7 +49,8 @@ Tails above their planned current (open)
 Operating point of the divider bench at ss_cold
    The divider testbench failed its operating point at ss_cold at every
    frequency ("timestep too small" after gmin and source stepping), so
-   divider_order gave no value there. Every switch is off in the operating
+   divider_order gave no value there, and the planted inversion fault could
+   catch nothing. Every switch is off in the operating
    point and the summing node floats. The bench now holds that node at the
    baseband level with ``.ic``, as the tx bench does, and the divider runs
    in order at 4.7, 4.9 and 5.1 GHz at ss_cold (``signoff sim`` of the
@@ -91,13 +92,15 @@ No pulses at ss_cold (open)
 
 Pulses overlapping at ff_cold (open)
    At ff_cold the gap between one pulse's fall and the next pulse's rise is
-   -1.96 ps at 4.7 GHz and -0.41 ps at 4.9 GHz in the divider bench, so two
+   -1.96 ps at 4.7 GHz and -0.41 ps at 4.9 GHz in the divider bench
+   (``signoff run``, schematic), so two
    quads conduct together for a moment. The gap is set by the NAND pull-up
    and the inverter's P/N ratio, which give 15 ps at tt and too little at the
    fast corner.
 
 Slow settling of the pulse widths (open)
-   In the divider bench at tt and 4.9 GHz the narrowest pulse is 8 ps at 7 ns,
+   In the divider bench at tt and 4.9 GHz (``signoff sim``, schematic) the
+   narrowest pulse is 8 ps at 7 ns,
    37 ps at 9 ns and 64 ps at 11 ns, against 89 ps in a block run that had
    settled. The converters' self-bias still moves after 10 ns, so the divider
    bench times the pulses over its last eight LO periods.
