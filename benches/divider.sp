@@ -27,8 +27,8 @@ xdut vdd_lo vdd_rf 0 lo2x_p lo2x_n bbi_p bbi_n bbq_p bbq_n rf_out
 + 0 0 0 0 0 0 0 0 0 0 0 0 qmod
 rload rf_out 0 50
 
-* Kick the master latch out of its symmetric operating point.
-.ic v(xdut.xcore.i_p)={vdd-0.1} v(xdut.xcore.i_n)={vdd-0.3}
+* Kick the master latch out of its symmetric operating point
+ikick 0 xdut.xcore.i_p pulse(0 100u 10p 10p 10p 100p)
 
 * Hold the summing node at the baseband level in the operating point, where
 * every switch is off and the node would float.

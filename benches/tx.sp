@@ -31,24 +31,28 @@ xdut vdd_lo vdd_rf 0 lo2x_p lo2x_n bbi_p bbi_n bbq_p bbq_n rf_out
 + 0 0 0 0 0 0 0 0 0 0 0 0 qmod
 rload rf_out 0 50
 
-* Kick the master latch so the divider never starts from its symmetric
-* operating point, which a noiseless transient can hold.
-.ic v(xdut.xcore.i_p)={vdd-0.1} v(xdut.xcore.i_n)={vdd-0.3}
+* Kick the master latch out of its symmetric operating point, which a
+* noiseless transient can hold. A current kick leaves the coupling
+* capacitors of the later stages at their operating point, where a .ic on
+* the latch nodes would charge them.
+ikick 0 xdut.xcore.i_p pulse(0 100u 10p 10p 10p 100p)
 
 * Start the summing node at the baseband common mode. Every switch is off in
 * the operating point, so the node floats on leakage, and the step at the
 * first pulse would settle through the driver's gate bias (about 16 ns).
 .ic v(xdut.sum_p)={bbcm} v(xdut.sum_n)={bbcm}
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(rf_out) v(vdd_lo) v(vdd_rf) i(vlo) i(vrf)
++ v(xdut.drain_p) v(xdut.drain_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n)
 
-* Settle 20 ns, then record one baseband period (53.333 ns) and a few ps more
-tran 1p 73.34n 20n 1p
+* Settle 10 ns, then record one baseband period (53.333 ns) and one step more
+tran 1p 63.34n 10n 4p
 set wr_vecnames
 set wr_singlescale
 wrdata tx.dat v(rf_out) v(vdd_lo) i(vlo) v(vdd_rf) i(vrf)
++ v(xdut.drain_p) v(xdut.drain_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n)
 .endc
 .end

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. Each
 finding below was worked as a concrete failing case, fixed in the plan, and
-given a test or run that covers it. Severity is S (serious: a limit or the
-function fails) or M (minor: margin or a budget is lost). Where the covering
-part is not built yet, the row says pending, and the item stands in
-``signoff/pending``.
+given a test or run that covers it. After the first transistor-level cut, the
+revised plan was reviewed again in the same way (DR-13 to DR-19). Severity is
+S (serious: a limit or the function fails) or M (minor: margin or a budget is
+lost). Where the covering part is not built yet, the row says pending, and the
+item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,8 @@ part is not built yet, the row says pending, and the item stands in
        degrees.
      - S
      - Each phase is AC-coupled into an inverter held at its own threshold by
-       an rsil feedback resistor, then a second inverter (``cml2cmos``).
+       an rsil feedback resistor, then a second inverter (``cml2cmos``). This
+       fix failed on the transistors and was replaced (DR-13).
      - Divider bench prints the narrowest pulse and the smallest gap
        (``pulse_gap_min_ps``, must not be negative) at 4.7, 4.9 and 5.1 GHz at
        every corner. The image-rejection mismatch row.
@@ -136,7 +138,91 @@ part is not built yet, the row says pending, and the item stands in
        The compared run's summing node and rf_out are never used as inputs.
      - Pending, with the model bench.
 
+   * - DR-13
+     - The self-biased converter of DR-1 failed on the first cut. At 1.08 V
+       its inverter ran at about 1 uA/um with no gain at 2.4 GHz, so no pulse
+       reached the switches at ss_cold and ss_hot. At tt the feedback held the
+       output's mean at the gate's bias, which turned each threshold offset
+       into a duty-cycle error (edge sigma 7.1 ps), and image rejection read
+       -0.8 to 40.7 dBc over eight samples.
+     - S
+     - A ``cml_buf`` after each latch raises the swing to 0.6 Vpp a side, and
+       each phase is AC-coupled into an inverter biased through rsil from a
+       replica inverter (``trip_ref``), which the signal inverter's output
+       does not move.
+     - ``function`` and ``pulse_gap`` at every corner,
+       ``image_rejection_mismatch``, and the block mismatch run of the edges
+       at the switch gates (``benches/pulse_mismatch.sp``), recorded in
+       ``doc/design_notes.rst``.
+   * - DR-14
+     - Planned at ss_hot, 0.81 V peak across 1 kohm in parallel with
+       4.5 kohm gives -4.0 dBm at the drains, and the tank (0.87 dB) and the
+       Q = 10 lattice (1.0 dB) leave -5.86 dBm, or -6.1 to -6.5 dBm with wcs
+       cmim.
+     - S
+     - The chain is planned backwards from the load at ss_hot with wcs cmim
+       and the coil loss: about 1.26 mA peak a side at the drains (20 mS from
+       65 mV at each gate).
+     - ``output_power`` at every corner, and the stage-by-stage gain budget
+       (summing node, driver gate, drains, rf_out) in ``doc/design_notes.rst``.
+   * - DR-15
+     - A 3 mA driver on the constant-gm bias cannot meet output power and
+       counter-IM3 together. Sized for ss_hot, it runs at gm/Id of about 15
+       at tt and gives -44.7 to -46.3 dBc of counter-IM3. At ff_cold the
+       drains peak near 2.1 V, so the cascode sees up to 1.6 V against the
+       kit's 1.5 V.
+     - S
+     - 2.1 mA a side at tt (at least 1.6 mA at ss_hot), supply re-budgeted to
+       15.6 mW, and a reference share whose gm does not follow rsil held in
+       reserve.
+     - ``counter_im3``, ``output_power``, and the project's own row
+       ``driver_vds_max`` (largest drain-source voltage of a driver device
+       over the two-tone window, at most 1.5 V at every corner).
+   * - DR-16
+     - One Q pulse buffer at half width moves the p90 edge, and a model that
+       reads that edge from its short runs predicts the same image rejection
+       as the two-tone run, so the agreement row can never catch the fault.
+     - S
+     - The model's own image rejection across the band at tt
+       (``model_band_irr_db``, at least 33 dBc) is a row of the project's
+       own, and the planted fault aims at it.
+     - Pending, with the model.
+   * - DR-17
+     - 0.25 degrees of converter error at 5 mV/ps needs devices of about 14 um
+       and 28 um at L = 0.26 um (165 fF), which a 0.4 mA buffer drives with
+       only 0.16 Vpp at ss_hot.
+     - S
+     - The buffer and latch offsets move I and Ib oppositely and cancel in
+       the I/Q phase to first order, so their share goes to the converter:
+       0.5 degrees (about 5 um and 10 um at 0.13 um, 45 fF), a 0.7 mA
+       ``cml_buf``, and 0.2 degrees for the converter's later stages. The
+       random total is 0.78 degrees.
+     - ``image_rejection_mismatch`` and the block mismatch run.
+   * - DR-18
+     - A sample with 45 dBc image rejection and -45 dBc LO leakage puts a 1.1%
+       leakage vector on each DC reading, so a model fed raw DC phasors reads
+       37 to over 60 dBc on a correct circuit.
+     - S
+     - The common-mode run's phasors are subtracted from each DC reading.
+     - Pending, with the model: a test of the parameter extraction with a
+       known leakage vector, and ``model_agreement_mismatch``.
+   * - DR-19
+     - Separate model sessions, fault reruns and divider runs bring CI to 235
+       to 300 CPU minutes, past 2 hours on a machine of 2 cores.
+     - M
+     - The tx session will carry the model's short runs, so the two-tone run
+       is simulated once per corner and sample, and the crossed corners run
+       once outside CI.
+     - The CI time recorded at each landing (``doc/design_notes.rst``).
+
 The reviewers also checked and found no fault in two points: mismatch rows run
 at the typical corner only (24 whole-circuit runs for tx and model, not 72),
 and the stretch row of 40 dBc, which all eight samples reach in about 28% of
 seed sets on the plan's numbers and which gates nothing.
+
+The second review checked and found no fault in the phasing and sideband, the
+tone plan, the replica bias (an error that the replica shares with all four
+converters moves all four edges together), the pulse gap under common duty
+shifts (it widens, except at fs, which the crossed corners cover), the budget
+arithmetic, LO feedthrough through matched switches (about -60 dBc), the trim
+reach (-29.9 dBc at ss_hot), and the planted divider fault.

@@ -100,10 +100,12 @@ class Pulses(unittest.TestCase):
         self.time = wavegen.uneven_time(0.0, 4e-9)
 
     def check(self, widths, narrow, wide, gap):
-        narrow_s, wide_s, gap_s = phases.pulse_timing(self.time, pulse_set(self.time, widths), 1e-9, 3e-9)
+        result = phases.pulse_timing(self.time, pulse_set(self.time, widths), 1e-9, 3e-9)
+        narrow_s, wide_s, gap_s, spread_s = result
         self.assertAlmostEqual(narrow_s, narrow, delta=0.3e-12)
         self.assertAlmostEqual(wide_s, wide, delta=0.3e-12)
         self.assertAlmostEqual(gap_s, gap, delta=0.3e-12)
+        self.assertAlmostEqual(spread_s, wide - narrow, delta=0.3e-12)
 
     def test_equal_pulses(self):
         quarter = LO_PERIOD / 4
@@ -119,6 +121,12 @@ class Pulses(unittest.TestCase):
     def test_overlap_gives_negative_gap(self):
         quarter = LO_PERIOD / 4
         self.check([quarter + 5e-12] * 4, quarter + 5e-12, quarter + 5e-12, -5e-12)
+
+    def test_width_spread(self):
+        print("  widths of 80, 84, 78 and 82 ps")
+        result = phases.pulse_timing(self.time, pulse_set(self.time, [80e-12, 84e-12, 78e-12, 82e-12]),
+                                     1e-9, 3e-9)
+        self.assertAlmostEqual(result[3], 6e-12, delta=0.3e-12)
 
     def test_dead_pulse_fails(self):
         pulses = pulse_set(self.time, [95e-12] * 4)
@@ -158,6 +166,7 @@ class CommandLine(unittest.TestCase):
         printed = self.printed(result)
         self.assertEqual(printed["order_ok"], "1")
         self.assertAlmostEqual(float(printed["pulse_width_min_ps"]), 95.0, delta=0.3)
+        self.assertAlmostEqual(float(printed["pulse_width_spread_ps"]), 0.0, delta=0.3)
 
     def test_reversed_record_prints_zero(self):
         with tempfile.TemporaryDirectory() as directory:

@@ -114,6 +114,41 @@ class Figures(unittest.TestCase):
             spectrum.figures(time, tones(time, {129: (0.2, 0.0)}), [], START)
 
 
+class DriverVds(unittest.TestCase):
+    def setUp(self):
+        self.time = wavegen.uneven_time(START, START + 2e-9)
+        self.swing = np.sin(2 * math.pi * 2.4e9 * self.time)
+
+    def stacks(self, drain_peak_p, drain_peak_n, middle_p, middle_n):
+        drain_p = 1.2 + (drain_peak_p - 1.2) * self.swing
+        drain_n = 1.2 - (drain_peak_n - 1.2) * self.swing
+        return [(drain_p, np.full_like(self.time, middle_p)), (drain_n, np.full_like(self.time, middle_n))]
+
+    def test_cascode_worst_either_side(self):
+        print("  drains peaking at 2.0 V and 1.8 V over a 0.5 V middle, then swapped")
+        for peaks, expected in (((2.0, 1.8), 1.5), ((1.8, 2.0), 1.5)):
+            stacks = self.stacks(*peaks, 0.5, 0.5)
+            self.assertAlmostEqual(spectrum.largest_vds(self.time, stacks, START, START + 2e-9),
+                                   expected, delta=0.005)
+
+    def test_common_source_worst(self):
+        print("  a middle node at 0.9 V over a drain of 1.5 V peak")
+        for middles in ((0.9, 0.3), (0.3, 0.9)):
+            stacks = self.stacks(1.5, 1.5, *middles)
+            self.assertAlmostEqual(spectrum.largest_vds(self.time, stacks, START, START + 2e-9),
+                                   max(0.9, 1.5 - min(middles)), delta=0.005)
+
+    def test_outside_window_ignored(self):
+        stacks = self.stacks(1.6, 1.6, 0.5, 0.5)
+        stacks[0][0][self.time > START + 1.5e-9] = 3.0
+        self.assertAlmostEqual(spectrum.largest_vds(self.time, stacks, START, START + 1.4e-9),
+                               1.1, delta=0.005)
+
+    def test_empty_window_fails(self):
+        with self.assertRaises(spectrum.WaveError):
+            spectrum.largest_vds(self.time, self.stacks(1.6, 1.6, 0.5, 0.5), 0.0, 1e-9)
+
+
 class CommandLine(unittest.TestCase):
     def run_tool(self, path):
         return subprocess.run([sys.executable, os.path.join(TOOLS, "spectrum.py"), path],
@@ -127,6 +162,10 @@ class CommandLine(unittest.TestCase):
             "i(vlo)": np.full_like(time, -5e-3),
             "v(vdd_rf)": np.full_like(time, 1.2),
             "i(vrf)": np.full_like(time, -5e-3),
+            "v(xdut.drain_p)": 1.2 + 0.6 * np.sin(2 * math.pi * 2.4e9 * time),
+            "v(xdut.drain_n)": 1.2 - 0.6 * np.sin(2 * math.pi * 2.4e9 * time),
+            "v(xdut.xdriver.mid_p)": np.full_like(time, 0.5),
+            "v(xdut.xdriver.mid_n)": np.full_like(time, 0.5),
         }
         if drop:
             del columns[drop]
@@ -141,6 +180,7 @@ class CommandLine(unittest.TestCase):
         printed = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(printed["irr_db"]), 40.0, delta=0.1)
         self.assertAlmostEqual(float(printed["supply_mw"]), 12.0, delta=0.01)
+        self.assertAlmostEqual(float(printed["driver_vds_max_v"]), 1.3, delta=0.01)
 
     def test_missing_file_fails(self):
         result = self.run_tool("/nonexistent/tx.dat")
@@ -152,6 +192,13 @@ class CommandLine(unittest.TestCase):
             result = self.run_tool(self.write_record(directory, drop="i(vrf)"))
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("i(vrf)", result.stderr)
+
+    def test_missing_driver_node_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            result = self.run_tool(self.write_record(directory, drop="v(xdut.xdriver.mid_n)"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("mid_n", result.stderr)
+        self.assertEqual(result.stdout, "")
 
     def test_garbled_file_fails(self):
         result = self.run_tool(os.path.join(HERE, "cases", "garbled_tx.dat"))

@@ -1,12 +1,11 @@
 """Phase order of the divider and pulse timing at the switch gates."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from waves import WaveError, fail, load, parameter
+from waves import WaveError, fail, load, parameter, run_file
 
 CYCLES = 16
 LOCK_S = 5e-9
@@ -80,8 +79,9 @@ def quadrature_error_deg(checked, f2lo):
 
 
 def pulse_timing(time, pulses, start, stop):
-    """Narrowest and widest pulse, and the smallest gap from one pulse's fall
-    to the next pulse's rise, for pulses rising inside start..stop (seconds)."""
+    """Narrowest and widest pulse, the smallest gap from one pulse's fall to
+    the next pulse's rise, and the spread of the four pulses' mean widths,
+    for pulses rising inside start..stop (seconds)."""
     rises, falls = [], []
     for name, wave in zip(PULSES, pulses):
         level = 0.5 * (np.max(wave) + np.min(wave))
@@ -90,20 +90,25 @@ def pulse_timing(time, pulses, start, stop):
         if not np.any((rises[-1] >= start) & (rises[-1] <= stop)):
             raise WaveError(f"pulse {name} has no rising edge in the window")
 
-    widths, gaps = [], []
-    for index in range(len(PULSES)):
+    widths, gaps, means = [], [], []
+    for index, name in enumerate(PULSES):
         next_rises = rises[(index + 1) % len(PULSES)]
+        own = []
         for rise in rises[index][(rises[index] >= start) & (rises[index] <= stop)]:
             later_falls = falls[index][falls[index] > rise]
             if len(later_falls) == 0:
                 continue
-            widths.append(later_falls[0] - rise)
+            own.append(later_falls[0] - rise)
             later_rises = next_rises[next_rises > rise]
             if len(later_rises):
                 gaps.append(later_rises[0] - later_falls[0])
-    if not widths or not gaps:
-        raise WaveError("no complete pulse in the window")
-    return min(widths), max(widths), min(gaps)
+        if not own:
+            raise WaveError(f"pulse {name} has no complete pulse in the window")
+        widths += own
+        means.append(np.mean(own))
+    if not gaps:
+        raise WaveError("no gap between pulses in the window")
+    return min(widths), max(widths), min(gaps), max(means) - min(means)
 
 
 def main(argv=None):
@@ -114,10 +119,7 @@ def main(argv=None):
 
     try:
         f2lo = arguments.f2lo if arguments.f2lo is not None else parameter("SIGNOFF_F2LO")
-        path = arguments.file
-        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-        time, waves = load(path, ["i_p", "i_n", "q_p", "q_n"] + list(PULSES))
+        time, waves = load(run_file(arguments.file), ["i_p", "i_n", "q_p", "q_n"] + list(PULSES))
     except WaveError as error:
         fail(str(error))
 
@@ -132,13 +134,14 @@ def main(argv=None):
     # Report dead pulses without voiding the divider's own figure
     start = time[-1] - PULSE_WINDOW_PERIODS * 2.0 / f2lo
     try:
-        narrow, wide, gap = pulse_timing(time, waves[4:], start, time[-1])
+        narrow, wide, gap, spread = pulse_timing(time, waves[4:], start, time[-1])
     except WaveError as error:
         print(f"pulses: {error}", file=sys.stderr)
         return
     print(f"pulse_width_min_ps = {narrow * 1e12:.2f}")
     print(f"pulse_width_max_ps = {wide * 1e12:.2f}")
     print(f"pulse_gap_min_ps = {gap * 1e12:.2f}")
+    print(f"pulse_width_spread_ps = {spread * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 
 import argparse
 import math
-import os
-import sys
 
 import numpy as np
 
-from waves import WaveError, fail, load
+from waves import WaveError, fail, load, run_file
 
 BASEBAND_HZ = 18.75e6
 LO_HZ = 2.4e9
@@ -16,6 +14,7 @@ BAND_HZ = (2.3e9, 2.5e9)
 DEAD_DBM = -30.0
 DEAD_MARGIN_DB = -100.0
 SAMPLES = 65536
+DRIVER_NODES = ["v(xdut.drain_p)", "v(xdut.drain_n)", "v(xdut.xdriver.mid_p)", "v(xdut.xdriver.mid_n)"]
 
 
 def resample(time, values, start, period, count=SAMPLES):
@@ -80,6 +79,20 @@ def figures(time, rf_out, supplies, start, baseband_hz=BASEBAND_HZ, lo_hz=LO_HZ)
     }
 
 
+def largest_vds(time, stacks, start, stop):
+    """Largest drain-source voltage of any device in cascode stacks over
+    start..stop. Each stack is (drain, middle): the cascode sees drain less
+    middle, and the common-source device, whose source is at ground, sees
+    the middle node."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise WaveError(f"no samples from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    worst = -math.inf
+    for drain, middle in stacks:
+        worst = max(worst, np.max(drain[window] - middle[window]), np.max(middle[window]))
+    return worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", default="tx.dat")
@@ -87,13 +100,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        path = arguments.file
-        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-        names = ["v(rf_out)", "v(vdd_lo)", "i(vlo)", "v(vdd_rf)", "i(vrf)"]
-        time, (rf_out, vdd_lo, i_lo, vdd_rf, i_rf) = load(path, names)
+        names = ["v(rf_out)", "v(vdd_lo)", "i(vlo)", "v(vdd_rf)", "i(vrf)"] + DRIVER_NODES
+        time, waves = load(run_file(arguments.file), names)
+        rf_out, vdd_lo, i_lo, vdd_rf, i_rf, drain_p, drain_n, mid_p, mid_n = waves
         start = arguments.start if arguments.start is not None else time[0]
         result = figures(time, rf_out, [(vdd_lo, i_lo), (vdd_rf, i_rf)], start)
+        stop = start + 1.0 / BASEBAND_HZ
+        result["driver_vds_max_v"] = largest_vds(time, [(drain_p, mid_p), (drain_n, mid_n)], start, stop)
     except WaveError as error:
         fail(str(error))
 

@@ -43,6 +43,13 @@ def load(path, names):
     return time, [columns[name.lower()] for name in names]
 
 
+def run_file(path):
+    """A relative path inside the run folder that signoff gives the post script."""
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
 def parameter(name):
     """A float from the environment that signoff sets for a run."""
     text = os.environ.get(name)
