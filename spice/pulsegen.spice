@@ -1,17 +1,43 @@
 * Pulse generator
 
-.subckt pulsegen vdd_lo vss i_p i_n q_p q_n p0 p90 p180 p270
+.subckt pulsegen vdd_lo vss i_p i_n q_p q_n p0 p90 p180 p270 vbn
 
-* convert the divider phases
-Xconv_i vdd_lo vss i_p phase_i cml2cmos
-Xconv_ib vdd_lo vss i_n phase_ib cml2cmos
-Xconv_q vdd_lo vss q_p phase_q cml2cmos
-Xconv_qb vdd_lo vss q_n phase_qb cml2cmos
+* buffer the divider phases
+xbuf_i vdd_lo vss i_p i_n buf_i buf_ib vbn cml_buf
+xbuf_q vdd_lo vss q_p q_n buf_q buf_qb vbn cml_buf
+
+* bias both halves of every signal inverter
+xref vdd_lo vss vbn bias_n bias_p trip_ref
+
+* Convert the phases to CMOS. The converter inverts, so each phase is taken
+* from the opposite buffer output.
+xconv_i vdd_lo vss buf_ib bias_n bias_p decision_i phase_i cml2cmos
+xconv_ib vdd_lo vss buf_i bias_n bias_p decision_ib phase_ib cml2cmos
+xconv_q vdd_lo vss buf_qb bias_n bias_p decision_q phase_q cml2cmos
+xconv_qb vdd_lo vss buf_q bias_n bias_p decision_qb phase_qb cml2cmos
+
+* switch each complementary pair together
+xtie_i vdd_lo vss decision_i decision_ib cross_couple_weak
+xtie_q vdd_lo vss decision_q decision_qb cross_couple_weak
+xtie_phase_i vdd_lo vss phase_i phase_ib cross_couple
+xtie_phase_q vdd_lo vss phase_q phase_qb cross_couple
 
 * gate the quarter pulses, input a starts each pulse
-Xgate_0 vdd_lo vss phase_i phase_qb p0 pulse_and
-Xgate_90 vdd_lo vss phase_q phase_i p90 pulse_and
-Xgate_180 vdd_lo vss phase_ib phase_q p180 pulse_and
-Xgate_270 vdd_lo vss phase_qb phase_ib p270 pulse_and
+xgate_0 vdd_lo vss phase_i phase_qb p0 pulse_and
+xgate_90 vdd_lo vss phase_q phase_i p90 pulse_and
+xgate_180 vdd_lo vss phase_ib phase_q p180 pulse_and
+xgate_270 vdd_lo vss phase_qb phase_ib p270 pulse_and
 
-.ends
+* add estimated wire loads
+xwire_buf_i buf_i vss cparasitic C=10f
+xwire_buf_ib buf_ib vss cparasitic C=10f
+xwire_buf_q buf_q vss cparasitic C=10f
+xwire_buf_qb buf_qb vss cparasitic C=10f
+xwire_phase_i phase_i vss cparasitic C=15f
+xwire_phase_ib phase_ib vss cparasitic C=15f
+xwire_phase_q phase_q vss cparasitic C=15f
+xwire_phase_qb phase_qb vss cparasitic C=15f
+xwire_bias_n bias_n vss cparasitic C=20f
+xwire_bias_p bias_p vss cparasitic C=20f
+
+.ends pulsegen
