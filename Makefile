@@ -5,11 +5,12 @@ export PDK := ihp-sg13g2
 export PDK_ROOT
 PYTHON ?= python3
 BUILD := build
+JOBS ?= 4
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist tx check test signoff clean
+.PHONY: all netlist tx check test signoff crossed pulse-mismatch clean
 .DELETE_ON_ERROR:
 
 all: tx
@@ -39,6 +40,14 @@ signoff: netlist
 	done
 
 check: netlist test signoff
+
+# Block mismatch of the pulse edges, outside CI
+pulse-mismatch: netlist
+	$(PYTHON) tools/pulse_mismatch.py --jobs $(JOBS)
+
+# Crossed corners of the short benches, outside CI
+crossed: netlist
+	signoff sim signoff/sweeps/crossings.toml divider startup -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

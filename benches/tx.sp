@@ -39,7 +39,7 @@ ikick 0 xdut.xcore.i_p pulse(0 100u 10p 10p 10p 100p)
 
 * Start the summing node at the baseband common mode. Every switch is off in
 * the operating point, so the node floats on leakage, and the step at the
-* first pulse would settle through the driver's gate bias (about 16 ns).
+* first pulse would settle through the driver's gate bias.
 .ic v(xdut.sum_p)={bbcm} v(xdut.sum_n)={bbcm}
 
 .options method=trap reltol=1e-4

@@ -78,6 +78,18 @@ class EdgeErrors(unittest.TestCase):
                 pulse_mismatch.edge_errors(path, F2LO)
 
 
+class Run(unittest.TestCase):
+    def test_failed_simulation_fails(self):
+        print("  a deck that names an unknown subcircuit, with a stale record beside it")
+        deck = "broken deck\n.option seed=1\n.param mm_buf=1\nx1 a b missing_cell\n.end\n"
+        with tempfile.TemporaryDirectory() as directory:
+            with open(os.path.join(directory, "pulse_mismatch.dat"), "w") as handle:
+                handle.write("0 0 0 0 0 0 0 0\n")
+            with self.assertRaises(pulse_mismatch.WaveError):
+                pulse_mismatch.run(directory, deck, "", 1, ())
+            self.assertFalse(os.path.exists(os.path.join(directory, "pulse_mismatch.dat")))
+
+
 class PooledSigma(unittest.TestCase):
     def test_known_sigma(self):
         print("  errors of +1, -1, +1, -1 ps in two samples")

@@ -29,7 +29,7 @@ def switch_cells(netlist_folder):
     """Cell copies whose devices draw mismatch only when their group is on."""
     text = ""
     for cell, switch in (("cml_buf", "mm_ok"), ("trip_ref", "mm_ok"), ("cml2cmos", None), ("cross_couple", "mm_ok"),
-                         ("pulse_and", "mm_ok")):
+                         ("cross_couple_weak", "mm_ok"), ("pulse_and", "mm_ok")):
         for line in open(os.path.join(netlist_folder, f"{cell}.spice")):
             if line.startswith(".subckt"):
                 line = line.rstrip() + (" mm_signal=1 mm_stage=1\n" if switch is None else f" {switch}=1\n")
@@ -43,7 +43,7 @@ def switch_cells(netlist_folder):
     pulsegen = re.sub(r"( cml_buf)$", r"\1 mm_ok={mm_buf}", pulsegen, flags=re.M)
     pulsegen = re.sub(r"( trip_ref)$", r"\1 mm_ok={mm_ref}", pulsegen, flags=re.M)
     pulsegen = re.sub(r"( cml2cmos)$", r"\1 mm_signal={mm_signal} mm_stage={mm_stage}", pulsegen, flags=re.M)
-    pulsegen = re.sub(r"( cross_couple)$", r"\1 mm_ok={mm_stage}", pulsegen, flags=re.M)
+    pulsegen = re.sub(r"( cross_couple(_weak)?)$", r"\1 mm_ok={mm_stage}", pulsegen, flags=re.M)
     pulsegen = re.sub(r"( pulse_and)$", r"\1 mm_ok={mm_gate}", pulsegen, flags=re.M)
     return text + pulsegen
 
@@ -102,10 +102,15 @@ def run(folder, deck, cells, seed, on):
     text = re.sub(r"^\.param mm_buf=.*$", f".param {values}", text, flags=re.M)
     with open(os.path.join(folder, "pulse_mismatch.sp"), "w") as handle:
         handle.write(text)
+    record = os.path.join(folder, "pulse_mismatch.dat")
+    if os.path.exists(record):
+        os.remove(record)
     result = subprocess.run(["ngspice", "-b", "pulse_mismatch.sp"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "ngspice.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    return os.path.join(folder, "pulse_mismatch.dat")
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
+        raise WaveError(f"{folder}: ngspice failed, see ngspice.log")
+    return record
 
 
 def main():

@@ -13,8 +13,8 @@ needed.
 
 ```
 lo2x_p/n ─► lo_buf ─► cml_latch M ─► cml_latch S ─┐      i_p, i_n, q_p, q_n
-                          ▲ (inverted)             │ ───► 4 × cml2cmos ─► 4 × pulse_and ─► p0 p90 p180 p270
-                          └────────────────────────┘
+                          ▲ (inverted)             │ ───► 2 × cml_buf ─► 4 × cml2cmos ─► 4 × pulse_and ─► p0 p90 p180 p270
+                          └────────────────────────┘       (trip_ref biases all four, cross_couple ties I/Ib and Q/Qb)
 bbi_p/n ─► switch_quad I (p0, p180, straight) ─┐
                                                 ├─► sum_p/n ─► driver ─► balun ─► rf_out (50 Ω)
 bbq_p/n ─► switch_quad Q (p90, p270, crossed) ─┘
@@ -23,42 +23,47 @@ trim_i, trim_q ─► trim_dac ─► bb pins        bias ─► vbn, vcm, ibias
 
 ## Results
 
-This is a first cut of every block at the transistor level. Every figure
+This is the second cut of every block at the transistor level. Every figure
 below comes from the schematic (no layout is drawn yet), simulated with the
-kit's models by `make check`, which runs `signoff run signoff/qmod.toml`. The
-tx figures at tt are also what `make` prints. Mismatch rows use eight
-fixed-seed samples at tt. A row that is not met stands in `signoff/pending`
-with its reason.
+kit's models by `signoff run signoff/qmod.toml` (the run that `make check`
+makes). The tx figures come from one whole-circuit run a corner at a 2xLO of
+4.8 GHz, the mismatch rows from eight fixed-seed samples at tt, and the
+divider rows from 4.7, 4.9 and 5.1 GHz. A row that is not met stands in
+`signoff/pending` with its reason.
 
-| Row | Limit | tt | Worst, and where | Met |
-|---|---|---|---|---|
-| function_typical (SSB margin) | at least 20 dB at tt | 46.5 dB | | yes |
-| function (SSB margin) | at least 20 dB | 46.5 dB | -100 dB at ss_cold and ss_hot (no output) | no |
-| image_rejection | at least 33 dBc | 60.3 dBc | -1.0 dBc at ss_cold (no output) | no |
-| image_rejection_mismatch | at least 33 dBc, 8 samples | | -0.8 dBc, sample 6 | no |
-| image_rejection_stretch | at least 40 dBc, 8 samples | | -0.8 dBc, sample 6 | stretch |
-| lo_leakage | at most -30 dBc | -47.6 dBc | +0.5 dBc at ss_cold (no output) | no |
-| lo_leakage_mismatch | at most -30 dBc, 8 samples | | -20.5 dBc, sample 6 | no |
-| counter_im3 | at most -45 dBc at tt | -46.5 dBc | | yes |
-| output_power | at least -6 dBm | -7.65 dBm | no output at ss_cold and ss_hot; -2.37 dBm at ff_cold | no |
-| supply_power | at most 17 mW at tt | 18.0 mW | | no |
-| divider_order | 1 at 4.7, 4.9 and 5.1 GHz | 1 | 1 at every corner and frequency | yes |
-| bias_startup | at most 1000 ns | 284 ns (ramp 0) | 427 ns at ss_hot, ramp 0 | yes |
-| pulse_gap (own row) | at least 0 ps | 22.9 ps | no pulses at ss_cold and ss_hot; -1.96 ps at ff_cold | no |
-| model_agreement | at most 2 dB | | the model is not built yet | no |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
+|---|---|---|---|---|---|---|
+| function_typical (SSB margin) | at least 20 dB at tt | 49.9 dB | | | | yes |
+| function (SSB margin) | at least 20 dB | 49.9 dB | 38.4 dB | 30.5 dB | 40.8 dB | yes |
+| image_rejection | at least 33 dBc | 75.8 dBc | 61.0 dBc | 35.4 dBc | 95.3 dBc | yes |
+| image_rejection_mismatch | at least 33 dBc, 8 samples | 28.8 to 59.8 dBc | | | | no |
+| image_rejection_stretch | at least 40 dBc, 8 samples | 28.8 to 59.8 dBc | | | | stretch |
+| lo_leakage | at most -30 dBc | -57.4 dBc | -54.8 dBc | -30.5 dBc | -54.0 dBc | yes |
+| lo_leakage_mismatch | at most -30 dBc, 8 samples | -38.5 dBc at worst | | | | yes |
+| counter_im3 | at most -45 dBc at tt | -49.9 dBc | | | | yes |
+| output_power | at least -6 dBm | -5.42 dBm | -7.84 dBm | -19.7 dBm | -2.70 dBm | no |
+| supply_power | at most 17 mW at tt | 19.9 mW | | | | no |
+| divider_order | 1 at 4.7, 4.9 and 5.1 GHz | 1 | 1 | 1 | 1 | yes |
+| bias_startup | at most 1000 ns | 30 ns | 43 ns | 45 ns | 19 ns | yes |
+| pulse_gap (own row) | at least 0 ps | 10.1 ps | -67.2 ps | -49.8 ps | 3.7 ps | no |
+| driver_vds_max (own row) | at most 1.5 V | 1.07 V | 0.94 V | 0.69 V | 1.33 V | yes |
+| model_agreement | at most 2 dB | | | | | not built |
 
-The circuit works at tt and ff_cold. At 1.08 V (ss_cold and ss_hot) the
-divider still runs, but the self-biased inverters of the CML-to-CMOS
-converters lose their gain and no pulses reach the switches. The converters'
-mismatch also spreads image rejection far below the limit across the
-mismatch samples. `doc/design_notes.rst` gives the causes and the measured
-settling of the tx testbench, and `doc/design_review.rst` the review of the
+The whole circuit modulates at every locked corner, but the pulse path is
+at the edge of its speed at 1.08 V with ss models, where an inverter with a
+fanout of three takes about 90 ps against a pulse of 98 to 104 ps. At
+ss_hot the pulses do not reach full swing, so output power falls to
+-19.7 dBm. At ss_cold the pulses overlap by 0.4 to 67 ps from 4.7 to
+5.1 GHz, and at ss_hot by 50 ps at 5.1 GHz. The converters' threshold mismatch
+spreads image rejection below the limit in three of the eight samples, and
+the pulse path draws about 7.7 mA against the 4.1 mA planned, which takes
+supply power to 19.9 mW. `doc/design_notes.rst` gives each failure with its
+cause and the attempts made, and `doc/design_review.rst` the review of the
 plan with the test that covers each finding.
 
-One whole-circuit tx run (73 ns at steps of 1 ps or less, 394 transistors,
-most of them the separate instances of the pulse path) takes 15 to 22 CPU
-minutes, and `.ci/run` on a fresh clone took 43.6 minutes on 8 cores (280
-CPU minutes).
+One whole-circuit tx run (63.3 ns, trapezoidal integration at a 4 ps
+maximum step, 181 transistors) takes 2.3 CPU minutes at tt (7.1 with gear at a 1 ps step), and
+`.ci/run` on a fresh clone took CITIME.
 
 ## Ports
 
@@ -80,9 +85,9 @@ source is off.
 
 ## Using it
 
-You need the tools of the `chip` machine: xschem, ngspice 45 with the IHP
-SG13G2 kit in `$PDK_ROOT` (models compiled for ngspice), Python 3 with NumPy,
-GNU make, and the `signoff` command, which is the project's sign-off.
+You need xschem, ngspice 45, the IHP SG13G2 PDK in `$PDK_ROOT` with its
+models compiled for ngspice, Python 3 with NumPy, GNU make and patch, and the
+`signoff` command, which is the project's sign-off.
 `signoff` runs the project's testbenches at the typical, slow and fast
 corners and over mismatch, and holds each figure to the specification. Its
 last line is its verdict, and only a last line of `SIGNOFF PASS` is signed
@@ -94,6 +99,8 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make` | netlists the leaf cells and runs the tx testbench at tt through `signoff sim`, printing its figures |
 | `make check` | netlists everything, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` |
 | `make test` | the unit tests of the measurement scripts alone |
+| `make crossed` | the divider and start-up testbenches at the crossed corners (ss, ff, sf and fs at 1.08 V hot and cold, tt with each passive corner), outside CI |
+| `make pulse-mismatch` | the block mismatch run of the pulse edges at the switch gates, one device group at a time, outside CI |
 
 `.ci/run` installs what CI needs, prints `signoff/pending` and calls
 `make check`.
@@ -104,8 +111,8 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves: `qdiv`, `pulsegen`, `qmod_core`, `qmod` |
-| `benches/` | ngspice testbenches: `tx`, `divider`, `startup` |
-| `tools/` | measurements run after each bench: tone figures, phase order, settling |
+| `benches/` | ngspice testbenches: `tx`, `divider`, `startup`, and `pulse_mismatch` (outside CI) |
+| `tools/` | measurements run after each bench: tone figures and driver voltages, phase order and pulse timing, settling, and the pulse-edge mismatch run |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list, and in `sweeps/` the crossed corners run outside CI |
 | `doc/` | design review and design notes |
