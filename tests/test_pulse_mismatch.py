@@ -61,21 +61,19 @@ class EdgeErrors(unittest.TestCase):
         with self.assertRaises(pulse_mismatch.WaveError):
             pulse_mismatch.edge_errors("/nonexistent/pulse_mismatch.dat", F2LO)
 
-    def test_garbled_file_fails(self):
+    def check_bad_record(self, text):
         with tempfile.TemporaryDirectory() as directory:
             path = os.path.join(directory, "pulse_mismatch.dat")
             with open(path, "w") as handle:
-                handle.write("0 0 0 0 0 0 0 0\n1e-12 0 0 x 0 0 0 0\n")
+                handle.write(text)
             with self.assertRaises(pulse_mismatch.WaveError):
                 pulse_mismatch.edge_errors(path, F2LO)
 
+    def test_garbled_file_fails(self):
+        self.check_bad_record("0 0 0 0 0 0 0 0\n1e-12 0 0 x 0 0 0 0\n")
+
     def test_short_row_fails(self):
-        with tempfile.TemporaryDirectory() as directory:
-            path = os.path.join(directory, "pulse_mismatch.dat")
-            with open(path, "w") as handle:
-                handle.write("0 0 0 0 0 0\n1e-12 0 0 0 0 0\n")
-            with self.assertRaises(pulse_mismatch.WaveError):
-                pulse_mismatch.edge_errors(path, F2LO)
+        self.check_bad_record("0 0 0 0 0 0\n1e-12 0 0 0 0 0\n")
 
 
 class Run(unittest.TestCase):
