@@ -625,6 +625,13 @@ First cut
    ``.ci/run`` on a fresh clone took 43.6 minutes on eight cores (280 CPU
    minutes).
 
+Second cut: CI
+   ``.ci/run`` on a fresh clone of the second cut, with an empty HOME and
+   the shared folder beside it, took 12.2 minutes on eight cores (72.5 CPU
+   minutes), and ended with SIGNOFF OPEN and exit 0. The twelve tx runs, the
+   twelve divider runs with their twelve fault reruns and the start-up runs
+   make up almost all of it.
+
 Second cut: simulator settings
    The second cut has 181 transistors, 90 of them in the pulse path. The tx
    testbench was run with gear at a 1 ps maximum step and with trapezoidal

@@ -63,7 +63,8 @@ plan with the test that covers each finding.
 
 One whole-circuit tx run (63.3 ns, trapezoidal integration at a 4 ps
 maximum step, 181 transistors) takes 2.3 CPU minutes at tt (7.1 with gear at a 1 ps step), and
-`.ci/run` on a fresh clone took CITIME.
+`.ci/run` on a fresh clone with an empty HOME took 12.2 minutes on eight
+cores (72.5 CPU minutes), which is about 37 minutes on a machine of two cores.
 
 ## Ports
 
