@@ -62,9 +62,10 @@ cause and the attempts made, and `doc/design_review.rst` the review of the
 plan with the test that covers each finding.
 
 One whole-circuit tx run (63.3 ns, trapezoidal integration at a 4 ps
-maximum step, 181 transistors) takes 2.3 CPU minutes at tt (7.1 with gear at a 1 ps step), and
-`.ci/run` on a fresh clone with an empty HOME took 12.2 minutes on eight
-cores (72.5 CPU minutes), which is about 37 minutes on a machine of two cores.
+maximum step, 181 transistors) takes 2.3 CPU minutes at tt (7.1 with gear at
+a 1 ps step). `.ci/run` on a fresh clone with an empty HOME took 12.2 minutes
+on eight cores (72.5 CPU minutes). On two cores that is an estimated 37
+minutes, which was not run.
 
 ## Ports
 
