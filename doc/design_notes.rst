@@ -315,7 +315,10 @@ Stale record in the mismatch script
    tie was added printed the previous design's table. ngspice had stopped
    on the new cell, which the script's cell list lacked, and the script read
    the record left by the earlier run. It now deletes the record before each
-   run and fails when ngspice reports an error, and a test covers both.
+   run, fails when ngspice reports an error, and refuses a pulsegen that
+   holds a leaf cell with no mismatch group, and tests cover all three. The
+   table above was made before the last of these checks was added, with the
+   same groups.
 
 Bias
 ----

@@ -13,17 +13,10 @@ sys.path.insert(0, HERE)
 
 import pulse_mismatch  # noqa: E402
 import wavegen  # noqa: E402
+from phases import PULSES  # noqa: E402
 from test_phases import LO_PERIOD, pulse_train  # noqa: E402
 
 F2LO = 2.0 / LO_PERIOD
-
-
-def write_pairs(path, time, waves):
-    """ngspice wrdata without a header: time and value for every vector."""
-    columns = []
-    for wave in waves:
-        columns += [time, wave]
-    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
 
 
 class EdgeErrors(unittest.TestCase):
@@ -34,7 +27,7 @@ class EdgeErrors(unittest.TestCase):
                  for k, (shift, width) in enumerate(zip(shifts, widths))]
         with tempfile.TemporaryDirectory() as directory:
             path = os.path.join(directory, "pulse_mismatch.dat")
-            write_pairs(path, time, waves)
+            wavegen.write(path, time, dict(zip(PULSES, waves)))
             return pulse_mismatch.edge_errors(path, F2LO)
 
     def test_known_shifts(self):
@@ -70,10 +63,10 @@ class EdgeErrors(unittest.TestCase):
                 pulse_mismatch.edge_errors(path, F2LO)
 
     def test_garbled_file_fails(self):
-        self.check_bad_record("0 0 0 0 0 0 0 0\n1e-12 0 0 x 0 0 0 0\n")
+        self.check_bad_record("time p0 p90 p180 p270\n0 0 0 0 0\n1e-12 0 x 0 0\n")
 
-    def test_short_row_fails(self):
-        self.check_bad_record("0 0 0 0 0 0\n1e-12 0 0 0 0 0\n")
+    def test_missing_pulse_fails(self):
+        self.check_bad_record("time p0 p90 p180\n0 0 0 0\n1e-12 0 0 0\n")
 
 
 class Run(unittest.TestCase):
@@ -86,6 +79,41 @@ class Run(unittest.TestCase):
             with self.assertRaises(pulse_mismatch.WaveError):
                 pulse_mismatch.run(directory, deck, "", 1, ())
             self.assertFalse(os.path.exists(os.path.join(directory, "pulse_mismatch.dat")))
+
+
+class Cells(unittest.TestCase):
+    def switched(self, pulsegen):
+        with tempfile.TemporaryDirectory() as directory:
+            for cell in pulse_mismatch.LEAVES:
+                with open(os.path.join(directory, f"{cell}.spice"), "w") as handle:
+                    handle.write(f".subckt {cell} a b\nXM1 a b a a sg13_lv_nmos w=1u l=1u\n"
+                                 "XM2 a b a a sg13_lv_pmos w=1u l=1u\nXM3 b a b b sg13_lv_nmos w=1u l=1u\n.ends\n")
+            os.makedirs(os.path.join(directory, "spice"))
+            with open(os.path.join(directory, "spice", "pulsegen.spice"), "w") as handle:
+                handle.write(".subckt pulsegen a vbn\n" + pulsegen + ".ends\n")
+            root, pulse_mismatch.ROOT = pulse_mismatch.ROOT, directory
+            try:
+                return pulse_mismatch.switch_cells(directory)
+            finally:
+                pulse_mismatch.ROOT = root
+
+    def test_groups_reach_every_device(self):
+        print("  a gate, a converter and a wire load")
+        text = self.switched("xgate a vbn pulse_and\nxconv a vbn cml2cmos\nxwire a vbn cparasitic C=10f\n")
+        self.assertIn("xgate a vbn pulse_and mm_ok={mm_gate}", text)
+        self.assertIn("xconv a vbn cml2cmos mm_signal={mm_signal} mm_stage={mm_stage}", text)
+        self.assertIn("xwire a vbn cparasitic C=10f\n", text)
+        converter = text[text.index(".subckt cml2cmos"):]
+        self.assertIn("XM1 a b a a sg13_lv_nmos w=1u l=1u mm_ok={mm_signal}", converter)
+        self.assertIn("XM3 b a b b sg13_lv_nmos w=1u l=1u mm_ok={mm_stage}", converter)
+
+    def test_unknown_leaf_fails(self):
+        with self.assertRaises(pulse_mismatch.WaveError):
+            self.switched("xnew a vbn missing_cell\n")
+
+    def test_missing_deck_line_fails(self):
+        with self.assertRaises(pulse_mismatch.WaveError):
+            pulse_mismatch.set_parameter("title\n.temp 27\n", r"^\.option seed=\d+$", ".option seed=2")
 
 
 class PooledSigma(unittest.TestCase):

@@ -12,54 +12,67 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-from phases import crossings, pulse_timing  # noqa: E402
-from waves import WaveError  # noqa: E402
+from phases import PULSES, crossings, pulse_timing  # noqa: E402
+from waves import WaveError, load  # noqa: E402
 
 GROUPS = ("buf", "signal", "stage", "ref", "gate")
 NAMES = {"buf": "cml_buf", "signal": "cml2cmos signal inverter", "stage": "cml2cmos stages after it",
          "ref": "trip_ref", "gate": "pulse_and", "all": "all groups"}
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [
-    f"osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi"
+    f"osdi {KIT}/libs.tech/ngspice/osdi/{name}.osdi"
     for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
+LEAVES = {"cml_buf": "mm_buf", "trip_ref": "mm_ref", "cml2cmos": None, "cross_couple": "mm_stage",
+          "cross_couple_weak": "mm_stage", "pulse_and": "mm_gate"}
 WINDOW_PERIODS = 8
-DEGREES_PER_PS = 360.0 * 2.4e9 * 1e-12
+F2LO = 4.8e9
+DEGREES_PER_PS = 360.0 * F2LO / 2 * 1e-12
 
 
 def switch_cells(netlist_folder):
-    """Cell copies whose devices draw mismatch only when their group is on."""
+    """Cell copies whose devices draw mismatch only when their group is on.
+    Every leaf that pulsegen holds must be known here, so that no device
+    draws mismatch outside its group."""
     text = ""
-    for cell, switch in (("cml_buf", "mm_ok"), ("trip_ref", "mm_ok"), ("cml2cmos", None), ("cross_couple", "mm_ok"),
-                         ("cross_couple_weak", "mm_ok"), ("pulse_and", "mm_ok")):
-        for line in open(os.path.join(netlist_folder, f"{cell}.spice")):
+    for cell, group in LEAVES.items():
+        with open(os.path.join(netlist_folder, f"{cell}.spice")) as handle:
+            cell_lines = handle.readlines()
+        for line in cell_lines:
             if line.startswith(".subckt"):
-                line = line.rstrip() + (" mm_signal=1 mm_stage=1\n" if switch is None else f" {switch}=1\n")
+                line = line.rstrip() + (" mm_signal=1 mm_stage=1\n" if group is None else " mm_ok=1\n")
             elif re.match(r"X\S+ .* sg13_lv_(n|p)mos ", line):
                 name = line.split()[0]
-                group = switch or ("mm_signal" if name in ("XM1", "XM2") else "mm_stage")
-                line = line.rstrip() + f" mm_ok={{{group}}}\n"
+                switch = "mm_ok" if group else ("mm_signal" if name in ("XM1", "XM2") else "mm_stage")
+                line = line.rstrip() + f" mm_ok={{{switch}}}\n"
             text += line
-    pulsegen = open(os.path.join(ROOT, "spice", "pulsegen.spice")).read()
+
+    with open(os.path.join(ROOT, "spice", "pulsegen.spice")) as handle:
+        pulsegen = handle.read()
     pulsegen = pulsegen.replace(" vbn\n", " vbn mm_buf=1 mm_signal=1 mm_stage=1 mm_ref=1 mm_gate=1\n", 1)
-    pulsegen = re.sub(r"( cml_buf)$", r"\1 mm_ok={mm_buf}", pulsegen, flags=re.M)
-    pulsegen = re.sub(r"( trip_ref)$", r"\1 mm_ok={mm_ref}", pulsegen, flags=re.M)
-    pulsegen = re.sub(r"( cml2cmos)$", r"\1 mm_signal={mm_signal} mm_stage={mm_stage}", pulsegen, flags=re.M)
-    pulsegen = re.sub(r"( cross_couple(_weak)?)$", r"\1 mm_ok={mm_stage}", pulsegen, flags=re.M)
-    pulsegen = re.sub(r"( pulse_and)$", r"\1 mm_ok={mm_gate}", pulsegen, flags=re.M)
-    return text + pulsegen
+    lines = []
+    for line in pulsegen.splitlines():
+        fields = [field for field in line.split() if "=" not in field]
+        if fields and fields[0].lower().startswith("x") and fields[-1] != "cparasitic":
+            if fields[-1] not in LEAVES:
+                raise WaveError(f"pulsegen holds {fields[-1]}, which has no mismatch group")
+            group = LEAVES[fields[-1]]
+            line += " mm_signal={mm_signal} mm_stage={mm_stage}" if group is None else f" mm_ok={{{group}}}"
+        lines.append(line)
+    return text + "\n".join(lines) + "\n"
+
+
+def set_parameter(deck, pattern, replacement):
+    """The deck with one line changed; a line that is not there is an error."""
+    text, count = re.subn(pattern, replacement, deck, flags=re.M)
+    if count != 1:
+        raise WaveError(f"the mismatch deck has {count} lines matching {pattern}, 1 expected")
+    return text
 
 
 def edge_errors(path, f2lo):
     """Rising-edge and centre error of each pulse against the quarter spacing, in ps,
     with the common shift of the four pulses removed."""
-    if not os.path.isfile(path):
-        raise WaveError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise WaveError(f"{path}: {error}")
-    if data.shape[1] != 8:
-        raise WaveError(f"{path}: {data.shape[1]} columns, 8 expected (time and value of p0 to p270)")
-    time, waves = data[:, 0], [data[:, 2 * k + 1] for k in range(4)]
+    time, waves = load(path, list(PULSES))
     period = 2.0 / f2lo
     stop = time[-1] - 0.5 * period
     start = stop - WINDOW_PERIODS * period
@@ -97,9 +110,9 @@ def run(folder, deck, cells, seed, on):
         handle.write(SPICEINIT)
     with open(os.path.join(folder, "pulse_mismatch_cells.spice"), "w") as handle:
         handle.write(cells)
-    text = re.sub(r"^\.option seed=\d+", f".option seed={seed}", deck, flags=re.M)
+    text = set_parameter(deck, r"^\.option seed=\d+$", f".option seed={seed}")
     values = " ".join(f"mm_{group}={1 if group in on else 0}" for group in GROUPS)
-    text = re.sub(r"^\.param mm_buf=.*$", f".param {values}", text, flags=re.M)
+    text = set_parameter(text, r"^\.param mm_buf=.*$", f".param {values}")
     with open(os.path.join(folder, "pulse_mismatch.sp"), "w") as handle:
         handle.write(text)
     record = os.path.join(folder, "pulse_mismatch.dat")
@@ -121,9 +134,9 @@ def main():
     parser.add_argument("--amp", type=float, default=0.19)
     arguments = parser.parse_args()
 
-    deck = open(os.path.join(ROOT, "benches", "pulse_mismatch.sp")).read()
-    deck = re.sub(r"amp=[0-9.]+", f"amp={arguments.amp:g}", deck)
-    f2lo = float(re.search(r"f2lo=([0-9.e]+)", deck).group(1))
+    with open(os.path.join(ROOT, "benches", "pulse_mismatch.sp")) as handle:
+        deck = handle.read().replace("$PDK_ROOT", os.path.dirname(KIT))
+    deck = set_parameter(deck, r"^\.param vdd=.*$", f".param vdd=1.2 f2lo={F2LO:g} amp={arguments.amp:g} cm=0.94")
     cells = switch_cells(os.path.join(ROOT, "build", "netlist"))
 
     # Run the nominal circuit, then each group alone and all together
@@ -140,7 +153,7 @@ def main():
     results = {}
     with ThreadPoolExecutor(arguments.jobs) as pool:
         for tag, path in pool.map(task, cases):
-            results[tag] = edge_errors(path, f2lo)
+            results[tag] = edge_errors(path, F2LO)
             rise, centre, narrow, wide, gap = results[tag]
             print(f"{tag:10s} rise {' '.join(f'{x:+6.2f}' for x in rise)} ps  "
                   f"width {narrow:6.2f} to {wide:6.2f} ps  gap {gap:6.2f} ps", flush=True)
