@@ -94,13 +94,65 @@ Clock bias shunting lo_buf
    became stable. The clock bias is 900 ohm with 750 fF of coupling and
    24 um clock pairs.
 
-Divider stopped at ss with bcs passives (open)
-   At 1.08 V and -20 C with ss devices and bcs passives the kick decays and
-   the divider stays at its symmetric point at 4.7 GHz in its block
-   testbench, while 5.1 GHz divides with 0.40 Vpp. In the whole circuit it
-   fails at both frequencies (see Crossed corners). The latch's loop gain with the lower bcs load
-   resistance is too small there. Higher latch loads with more current, or
-   a stronger clock at that corner, were not tried.
+Divider stopped at ss with bcs passives
+   At 1.08 V and -20 C with ss devices and bcs passives the latches sat at
+   their symmetric point with 16 mV of ripple at 4.7 and 5.1 GHz, in the
+   whole circuit and in a block testbench alike. The output common mode
+   (0.90 V) and the clock at the gates (0.175 V peak differential) were the
+   same as at ss_cold, where the divider runs. The latch load is 25% lower
+   there (327 against 433 ohm) while the tail carries only 31% more (1.11
+   against 0.85 mA, with the tail and clock pairs below saturation), so the
+   cross pair's gm times the load falls from 1.11 to 1.00 at the symmetric
+   point. With no LO the latches do not oscillate at all there, against
+   2.40 GHz at ss_hot and 3.09 GHz at tt, so a held state leaks away and
+   only a clock that steers the tail fully can divide. With a 20% larger
+   2xLO (0.20 V peak on the clock gates) the old divider runs at 4.7 GHz.
+   The clock coupling is not the cause: its high-pass corner is about
+   360 MHz there, and the loss into the clock gates is 0.82 against 0.86 at
+   ss_cold.
+
+   lo_buf now gives a stronger clock, and the latch a little more loop gain
+   at the same swing. The lo_buf load is 490 ohm, the clock bias 1.8 kohm,
+   the clock coupling 1014 fF and the gate bias 800 ohm, and the latch loads
+   are 470 ohm on a 46 um tail. The table gives the peak swing a side of the
+   divider outputs for each state tried, from a block testbench of ``qdiv``
+   on the bias cell with two ``cml_buf`` loads (gear, 1 ps, schematic).
+
+   ==============================================  ====================  ================
+   state                                           ss_bcs_cold, 4.7 GHz  ss_hot, 5.1 GHz
+   ==============================================  ====================  ================
+   second cut                                      no division           0.112
+   latch loads 540 ohm, tail 40 um                 0.126                 0.071
+   latch loads 495 ohm, tail 44 um                 0.117                 0.100
+   cross pairs 24 um                               0.134                 period 39% off
+   cross pairs 20 um                               0.125                 0.090
+   track and cross pairs 20 um                     0.127                 0.098
+   clock pairs 32 um                               no division           0.122
+   clock pairs 16 um                               no division           0.083
+   lo_buf load 420 ohm alone                       no division           0.112
+   clock bias 1.8 kohm alone                       no division           0.112
+   gate bias 800 ohm alone                         no division           0.113
+   clock coupling 1014 fF alone                    no division           0.113
+   the last three together                         0.105                 0.115
+   the same with a 490 ohm lo_buf load             0.116                 0.115
+   the same, hold clock 28 um, track clock 20 um   0.138                 0.081
+   490 ohm lo_buf load and the last three, latch   0.125                 0.112
+   loads 470 ohm, tail 46 um (kept)
+   ==============================================  ====================  ================
+
+   Wider cross pairs or heavier loads slow the latch at ss_hot, where it
+   stops following 5.1 GHz or loses swing. Wider clock pairs load lo_buf,
+   and narrower ones need more swing to steer and starve the tail. The kept
+   state divides at ss_bcs_cold down to a 2xLO of 0.09 V peak a side and
+   stops at 0.08 V. In the whole circuit it divides at every locked corner
+   and every crossing at 4.7 to 5.1 GHz, and the divider current at tt fell
+   from 4.44 to 4.32 mA (operating point). Swing rose by 3 to 8% at every
+   corner and the common mode fell by 3 to 5 mV. The clock bias now settles
+   with about 1.8 ns (1.8 kohm and 1 pF), and the quadrature error of the
+   divider testbench at tt rises from 0.002 to 0.01 to 0.036 degrees, a
+   start-up residue that falls to 0.006 degrees in the third 3 ns window.
+   The crossing is kept as the row divider_order of
+   ``signoff/qmod_crossed.toml``, which CI runs.
 
 Pulse generator, first cut
 --------------------------
@@ -232,8 +284,9 @@ Attempt 3: tapered gate, stronger converter stages and weak decision ties (kept)
    0.5 um, 2 um, 8 um                        9.9           72.8 (26 ps wide)
    ========================================  ============  ==================
 
-   The kept state gives, in the divider testbench of ``signoff run``, the
-   smallest gap and the narrowest pulse (ps):
+   The kept state gave, in the divider testbench of ``signoff run``, the
+   smallest gap and the narrowest pulse (ps), before the divider was mended
+   for ss with bcs passives (see Divider):
 
    ============  ==============  ==============  ==============
    corner        4.7 GHz         4.9 GHz         5.1 GHz
@@ -243,6 +296,11 @@ Attempt 3: tapered gate, stronger converter stages and weak decision ties (kept)
    ss_hot        48.2, 55.5      7.8, 92.0       -49.8, 145.7
    ff_cold       3.7, 102.6      3.9, 97.9       4.2, 93.6
    ============  ==============  ==============  ==============
+
+   With the mended divider the smallest gaps at 4.7, 4.9 and 5.1 GHz are
+   8.65, -14.51 and -50.57 ps at ss_cold and 50.12, 6.61 and -57.60 ps at
+   ss_hot, while tt and ff_cold move by less than 0.2 ps (``signoff run``,
+   schematic). The pulse path follows the divider waveform closely at ss.
 
    At 1.08 V with ss models an inverter with a fanout of three takes about
    90 ps (60 ps at tt, in a chain of identical inverters), against a pulse
@@ -255,6 +313,61 @@ Attempt 3: tapered gate, stronger converter stages and weak decision ties (kept)
    ``cross_couple`` 0.21, ``trip_ref`` 0.05, ``pulse_and`` 3.67) against
    4.1 mA planned, which takes supply power to 19.9 mW. The pulse gap at ss
    and supply power stay open.
+
+Attempt 4: DC-coupled converter and gates timed by rising edges only
+   Each converter became an NMOS pair (8 um, L = 0.2 um) with a PMOS mirror
+   load and a 250 uA tail from vbn, followed by three inverters, fed
+   directly by both ``cml_buf`` outputs. ``trip_ref`` and the ties were
+   removed. Each pulse then started on one phase's rising edge and ended on
+   the next phase's rising edge through an inverter inside the gate, so its
+   width no longer depended on the phase duty. In the divider testbench of
+   the whole circuit (``signoff sim``, schematic) the four rising edges lay
+   in exact quadrature at every corner (0.002 to 0.006 degrees) and the phase
+   duty held 49% at tt, 52% at ss_cold and 55% at ss_hot, against 66% at
+   ss_cold for the kept converter. The gate could not be timed for every
+   corner, though (widths and smallest gaps in ps, tx figures at 4.8 GHz):
+
+   ==================================  ==================  ==================  ==================
+   gate                                tt, 4.8 GHz         ss_cold, 5.1 GHz    ss_hot, 4.7 GHz
+   ==================================  ==================  ==================  ==================
+   transmission gate 1 um on the       95.4, gap 8.7       no pulses           no pulses
+   start, NAND and three inverters
+   transmission gate 4 um, NAND 8 um,  126.5, gap -22.5,   91 to 108, gap -10, 109 to 119, gap
+   one inverter 10 um and 20 um        -4.63 dBm, 19.44 mW -12.94 dBm at 4.8   -12, -18.91 dBm
+                                                           GHz                 at 4.8 GHz
+   ==================================  ==================  ==================  ==================
+
+   With the one-inverter gate the pulses peaked at only 0.85 V at ss_cold
+   and 0.94 V at ss_hot with edges of about 80 ps, so the switches barely
+   turned on and the ss corners lost more output power than the kept design
+   at ss_cold. Switches of 20 um with a 12 um and 24 um output inverter gave
+   -15.94 dBm at ss_hot and 19.25 mW at tt, and 24 um switches with a 14 um
+   and 28 um inverter gave -22.78 dBm at ss_hot (the NAND then drove the
+   larger inverter too slowly). The attempt was not kept.
+
+Speed limit of the pulse gate at 1.08 V
+   The gate was then simulated alone, driven by ideal 50% phases (pulse
+   sources with 40 ps edges at tt, 60 ps at ss and 30 ps at ff_cold) into two
+   32 um switch gates a pulse, with the channels at 0.3 V (plain ngspice,
+   1 ps, schematic). The kept ``pulse_and`` gives 90.9 ps at tt and 101.2 ps
+   at ff_cold, but no pulse at all at ss_cold or ss_hot (peaks of 13 to
+   51 mV), so in the whole circuit its pulses at ss exist only because the
+   phase duty there exceeds 50%. A NAND of 10 um with one 12 um and 24 um
+   inverter gives full swing at ss (peaks of 1.02 V or more) with widths
+   14 to 22 ps over a quarter period at every corner. Narrowing that pulse
+   at its inputs by 25 ps (phase duty 0.44) gives 94.6 ps at tt, but 61 ps
+   runts of 0.74 V at ss_cold and 4.7 GHz and none at 5.1 GHz. With 16 um
+   switches and a phase duty of 0.46 the pulse overlaps at tt (105.0 ps)
+   and peaks at 0.93 V at ss and 5.1 GHz. A delay placed on the start input
+   (a transmission gate of 1 to 2 um, or two inverters) grows much more at
+   ss than the inverter on the end input, and removes the pulse there.
+   The gate needs about 110 ps of input window for a full-swing pulse into
+   the switch gates at ss and 1.08 V, against a quarter period of 98 ps at
+   5.1 GHz, so a pulse that stays within a quarter period at tt is a runt at
+   ss, and one that is full at ss overlaps at tt. A faster gate at the same
+   switch load needs roughly twice the gate current at tt, which supply
+   power cannot carry (see Supply power). The pulse gap at ss and output
+   power at ss_hot stay open.
 
 Image rejection over the mismatch samples (open)
    The eight fixed-seed samples at tt were run on the whole circuit (tx
@@ -358,19 +471,58 @@ Slow constant-gm loop
 
 Slow vbn and vbp_trim
    The 50 uA vbn diode settled in 2.4 ns into 0.7 pF of tail gates, and now
-   takes 150 uA at the same density (0.62 ns at tt, 0.85 ns at ss_hot). The
-   trim diode settled in 3.4 ns and is now six units, 1.15 ns at tt and
-   1.52 ns at ss_hot (open: its own gate limits it). vn takes 0.94 ns at tt
-   and 1.21 ns at ss_hot (open).
+   takes 150 uA at the same density. The trim diode settled in 3.4 ns and
+   is now six units. The vpd diode line now takes 75 uA instead of 50 uA
+   (three units instead of two, each at the same current), so the mirror
+   currents do not move. Paying for it with a 75 uA vcm follower instead of
+   100 uA was tried and reverted: the pulse gap at ss_hot and 4.9 GHz fell
+   from 7.81 to 6.79 ps, and start-up took 56 and 58 ns at ss_cold and
+   ss_hot. A faster trim diode (an NMOS follower with a 24 uA sink) reached
+   0.50 to 0.58 ns, but undershot by 13 to 25%, left a residue of 6 to
+   10 ns, and raised the trim unit current at ss_hot by 28%, so it was
+   rejected.
 
-The bias now takes 0.40 mA of its own plus the 0.10 mA it delivers to the
-driver, against 0.2 mA planned, mostly in the 150 uA vbn diode and the
-100 uA vcm follower. Its settling was measured by a current pulse into each
-node with the LO off, as the time after the pulse until the deviation last
-exceeds 1/e of its peak (block testbench, schematic). The start-up testbench
-gives at most 30 ns at tt, 43 ns at ss_cold, 45 ns at ss_hot and 19 ns at
-ff_cold (``signoff sim``, schematic), and with the start-up branch removed
-no value at tt, ss_cold and ff_cold and 1353 ns at ss_hot.
+   Each node was pulsed with 100 ps of current in the whole circuit with
+   the LO off, and its settling read as the time after the pulse until the
+   deviation last exceeds 1/e of its peak (block testbench, schematic, ns):
+
+   ==========  ==============  ==============  ==============  ==============
+   node        tt              ss_cold         ss_hot          ff_cold
+   ==========  ==============  ==============  ==============  ==============
+   vn          0.66            0.70            0.86            0.52
+   vp          0.29            0.30            0.34            0.24
+   vpd         0.60            0.63            0.75            0.45
+   vbn         0.74            0.83            0.99            0.57
+   vcm         0.009           0.008           0.012           0.006
+   vbp_trim    0.96            0.97            1.28            0.73
+   ==========  ==============  ==============  ==============  ==============
+
+   vpd took 0.91 ns at tt and 1.07 ns at ss_hot before its diode line grew.
+   A pulse into vcm leaves at most 0.3 to 0.4 mV (about 4% of its peak)
+   after 0.5 ns, so the ringing seen in the earlier block testbench, whose
+   loads differed, does not show above about 5% here. vbp_trim at ss_hot
+   (1.28 ns, limited by its own gate) stays open, and vbn at ss_hot has
+   only 0.01 ns of margin.
+
+The bias now takes about 0.43 mA of its own plus the 0.10 mA it delivers to
+the driver, against 0.2 mA planned, mostly in the 150 uA vbn diode, the
+100 uA vcm follower and the 75 uA vpd line. The start-up testbench gives at
+most 29.3 ns at tt, 42.4 ns at ss_cold, 44.1 ns at ss_hot and 18.5 ns at
+ff_cold (``signoff sim``, schematic, after the driver's line buffer and the
+vpd change), and with the start-up branch removed no value at tt.
+
+With the mended divider, whose clock bias settles with about 1.8 ns, the
+start-up testbench in ``signoff run`` gives at most 37.6 ns at tt, 52.7 ns
+at ss_cold, 56.1 ns at ss_hot and 23.8 ns at ff_cold, all from the ramp of 0.
+
+Operating point of the start-up testbench at ss_cold
+   At ss_cold the ramps of 10 ns and 100 us, which start from a zero
+   supply, find their operating point only through ngspice's transient
+   fallback after gmin and source stepping fail, and ``signoff run`` notes
+   it. The same happens on the second cut before the divider and driver
+   changes (``signoff sim`` at ss_cold with a 10 ns ramp), so it is not new.
+   The planted fault that removes the start-up branch is still caught by
+   ``signoff run``, but the fallback itself was not removed.
 
 Driver
 ------
@@ -432,14 +584,51 @@ Gate bias against gain
    750 ohm with 1 pF gives a differential time constant of 1.0 ns at tt and
    1.4 ns at ss_hot.
 
-Common-mode settling of the gate bias (open)
-   The common mode of both gates settles through the 100 uA mirror's input
-   (about 1.5 kohm) with both coupling capacitors, 3.4 ns at tt and 4.5 ns
-   at ss_hot, against 1.5 ns wanted. An NMOS follower from vdd_rf on the
-   bias line left the bias cell's PMOS output out of saturation at ss_cold
-   (the line rose to 1.06 V), and the driver's current collapsed to
-   0.63 mA, so it was dropped. A line below about 150 ohm would need about
-   ten times the mirror current.
+Common-mode settling of the gate bias
+   The common mode of both gates settled through the 100 uA mirror's input
+   (about 1.5 kohm) with both coupling capacitors, with 3.4 ns at tt and
+   4.5 ns at ss_hot against 1.5 ns wanted. An NMOS follower from vdd_rf on
+   the bias line left the bias cell's PMOS output out of saturation at
+   ss_cold (the line rose to 1.06 V), and the driver's current collapsed to
+   0.63 mA. The two gate bias resistors now hang on their own line, driven
+   from ibias by a flipped voltage follower of PMOS devices (16 um,
+   L = 0.13 um, a level shift matched to the follower, 1 um by 1 um sinks, a
+   16 um shunt and an rppd pull-up of about 8 kohm, which does not fall with
+   rsil at ss_hot). The mirror input devices grew from 5.45 to 7.1 um, so
+   vdd_rf stays at about 4.0 to 4.1 mA at tt with the pull-up. Three sizings
+   failed first (block testbench of the switch quads, driver, balun and bias
+   cell):
+
+   #. Level shift and follower of 8 um at L = 0.5 um: the level shift's sink
+      ran in triode (80 mV), the line sat 76 mV above ibias, and vdd_rf rose
+      to 7.03 mA at tt.
+   #. 24 um at L = 0.3 um with 2 um by 2 um sinks: the line sat 46 to 51 mV
+      high, and the shunt switched off at ss_cold (2 nA).
+   #. An 8 um shunt with a 58 uA pull-up: common-mode time constants of
+      1.18, 1.36, 1.69 and 0.80 ns at tt, ss_cold, ss_hot and ff_cold, which
+      fails at ss_hot.
+
+   The kept line leaves the gates about 35 mV above ibias, because the level
+   shift's sink runs near triode (0.08 to 0.16 V), which moves the driver
+   current by +17% at ss_cold, +3% at ss_hot and -5% at ff_cold against tt.
+   Its offset depends on how the two sinks match, which no mismatch run has
+   checked. The time constants fitted to the slow tail of a pulse into the
+   gates (block testbench with one switch pair held on, schematic) are:
+
+   ==============  ===================  ===================  ==============
+   corner          common mode, before  common mode, after   differential
+   ==============  ===================  ===================  ==============
+   tt              3.25 ns              0.91 ns              0.99 ns
+   ss_cold         4.10 ns              1.07 ns              1.07 ns
+   ss_hot          4.84 ns              1.32 ns              1.41 ns
+   ff_cold         2.17 ns              0.61 ns              0.69 ns
+   ==============  ===================  ===================  ==============
+
+   The differential time constant did not change. In the same testbench
+   output power moved from -5.17 to -5.36 dBm at tt (the pull-up's current
+   comes out of the driver's share), from -8.13 to -7.40 dBm at ss_cold and
+   not at ss_hot (-8.57 dBm), with counter-IM3 at -51.5 dBc at tt and the
+   largest drain-source voltage at 1.29 V at ff_cold.
 
 Balun loss
    The first balun presented only 654 ohm differential at 67% efficiency,
@@ -514,6 +703,17 @@ Output power at ss_cold and ss_hot (open)
    times gate voltage than 3.1 mA gives, or a driver bias whose gm does not
    follow rsil (for example one set by a switched cmim), which is not built.
 
+   A fourth attempt gave the driver a reference of its own, a constant-gm
+   core with L = 0.13 um devices and an rppd resistor, whose temperature
+   coefficient differs from rsil's. In the block testbench (a later copy
+   whose baseline read -5.17 dBm at tt and -8.57 dBm at ss_hot) it gave
+   -5.48, -7.74 and -8.20 dBm at tt, ss_cold and ss_hot (ff_cold not run),
+   0.35 dB better at ss_hot than the kept chain with the gate line buffer
+   and worse at ss_cold, so it was dropped. Reaching -4.5 dBm at ss_hot
+   needs about 4 dB more, and with this cascode and load at 1.08 V the drain
+   trough would fall to about 0.55 V and take the cascode into triode
+   (estimate, not run).
+
 Trim DAC
 --------
 
@@ -585,38 +785,82 @@ Driver current drifting through the tx window
    divider's coupling networks (see Bias, second cut), and the second cut
    meets the rule with 10 ns of settling (see Run times).
 
+Supply power (open)
+-------------------
+
+The whole circuit takes 19.77 mW at tt against 17 mW (``signoff run``, tx
+testbench, schematic, after the divider mend and the driver's line buffer).
+The driver takes about 4.1 mA from vdd_rf, lo_buf 2.02 mA, the two latches
+2.30 mA and the bias cell about 0.43 mA (operating point), and the pulse
+path about 7.7 mA (``cml_buf`` 1.39, ``cml2cmos`` 2.35, ties 0.21,
+``trip_ref`` 0.05, ``pulse_and`` 3.67), against 4.1 mA planned for it. The
+eight switch gates take 36.5 fF each (gate charge from 0 to 1.2 V with the
+channel at 0.3 V, tt), so with 20 fF of wire a pulse loads its gate with
+about 93 fF, 0.84 mA for the four pulses at 2.4 GHz, and the gates' tapers
+and the phase nodes take the rest. Three attempts were made (tx testbench
+at tt, ``signoff sim``, schematic):
+
+#. The DC-coupled converters with rising-edge gates of attempt 4 in the
+   pulse generator: 19.44 mW. A block testbench of the pulse path put it at
+   7.1 mA (``cml_buf`` 1.36, converters 3.0, gates 2.75), because the
+   converters' tails (1 mA) and their stronger output stages replace what
+   the ties and ``trip_ref`` saved.
+#. The same converters fed directly by the divider, without ``cml_buf``,
+   with 150 uA tails, 16 um switches and a 10 um and 20 um gate output:
+   16.95 mW and -4.87 dBm at tt, but the divider stopped at ss_hot
+   (divider order 0 at 4.7 GHz, no output), because the converter pairs'
+   gates, multiplied by the Miller gain of their mirror load, load the
+   latch outputs.
+#. The lo_buf tail cut from 80 to 72 um on the mended divider: lo_buf falls
+   from 2.02 to 1.82 mA and supply power from 19.81 to 19.56 mW, and every
+   corner and crossing still divides, but the smallest pulse gap at ss_hot
+   falls from -57.6 to -80.1 ps at 5.1 GHz and from +6.6 to -2.5 ps at
+   4.9 GHz, and at ss_bcs_cold and 5.1 GHz from -18.7 to -36.3 ps. Not kept.
+
+Meeting 17 mW needs about 2.4 mA less at tt. The pulse path is the only
+block far over its plan, and at ss the same path is already too slow for a
+full-swing pulse within a quarter period (see Pulse generator, second cut),
+so its current cannot be cut without losing the slow corners. The plan's
+reserve, a driver bias whose gm does not follow rsil, was tried for output
+power (see Output chain, second cut) and gave 0.35 dB at ss_hot.
+
 Crossed corners
 ---------------
 
 The divider and start-up testbenches were run once at the crossings that the
 specification's ranges allow (``make crossed``, ``signoff sim`` of
-``signoff/sweeps/crossings.toml``, schematic, 30.5 CPU minutes): ss with bcs
-passives at 1.08 V and -20 C, ff with wcs passives at 1.08 V and 85 C, sf
-and fs at 1.08 V at -20 C and 85 C, and tt with each passive corner. The
-smallest pulse gap (ps) and narrowest pulse (ps) at 4.7 and 5.1 GHz, and the
-longest start-up settling over the three ramps (ns):
+``signoff/sweeps/crossings.toml``, schematic): ss with bcs passives at 1.08 V
+and -20 C, ff with wcs passives at 1.08 V and 85 C, sf and fs at 1.08 V at
+-20 C and 85 C, and tt with each passive corner. The first run (30.5 CPU
+minutes, second cut) found the divider stopped at ss with bcs passives at
+both frequencies, with edges out of order at 4.7 GHz and no swing at
+5.1 GHz, where its block testbench had divided at 5.1 GHz. After the mend
+(see Divider) the run was repeated on the current design (20.2 CPU minutes).
+The smallest pulse gap (ps) and narrowest pulse (ps) at 4.7 and 5.1 GHz, and
+the longest start-up settling over the three ramps (ns):
 
 ============  ====================  ====================  ==========
 crossing      4.7 GHz               5.1 GHz               start-up
 ============  ====================  ====================  ==========
-ss_bcs_cold   divider fails         divider fails         31.6
-ff_wcs_hot    14.9, 91.4            18.9, 79.0            34.9
-sf_cold       19.8, 86.2            30.6, 67.0            31.4
-sf_hot        28.6, 77.4            47.9, 49.5            33.8
-fs_cold       16.4, 89.4            21.0, 76.6            30.3
-fs_hot        26.7, 78.8            37.5, 59.9            31.7
-tt_wcs        10.5, 95.7            13.5, 84.2            36.5
-tt_bcs        9.4, 96.7             12.1, 85.6            24.2
+ss_bcs_cold   15.9, 89.7            -18.7, 116.5          33.9
+ff_wcs_hot    14.9, 91.3            18.8, 79.1            45.1
+sf_cold       21.0, 84.9            33.6, 64.0            38.6
+sf_hot        29.1, 77.1            49.0, 48.6            42.2
+fs_cold       17.3, 88.6            23.1, 74.4            37.2
+fs_hot        27.5, 78.5            38.4, 59.4            40.1
+tt_wcs        10.7, 95.6            13.5, 84.3            46.1
+tt_bcs        9.4, 96.6             12.3, 85.6            29.9
 ============  ====================  ====================  ==========
 
-The pulse path gave non-overlapping pulses at every crossing where the
-divider ran, and the fs crossings, where the review expected the gap to be
-most at risk, kept 16 ps or more. The divider failed at ss with bcs passives
-at both frequencies in the whole circuit (edges out of order at 4.7 GHz, no
-swing at 5.1 GHz), where its block testbench had divided at 5.1 GHz. It was
-not mended, so no crossing is kept as a row of its own yet, and the failure
-stands in ``signoff/pending``. The narrowest pulse, 49.5 ps at sf_hot and
-5.1 GHz, shows the same loss of speed at 1.08 V as ss_hot.
+The divider now runs in order at every crossing. The pulses overlap at
+ss_bcs_cold and 5.1 GHz (-18.7 ps), as they do at ss_cold, which the
+pulse_gap row holds open. Everywhere else the gap is 9.4 ps or more, and the
+fs crossings, where the review expected the gap to be most at risk, keep
+17 ps or more. The narrowest pulse, 48.6 ps at sf_hot and 5.1 GHz, shows the
+same loss of speed at 1.08 V as ss_hot. The crossing where the divider was
+mended is kept as the row divider_order of ``signoff/qmod_crossed.toml`` at
+4.7, 4.9 and 5.1 GHz, which CI runs (3.4 CPU minutes). ``make crossed``
+itself ends with an error, because the pulse gap at ss_bcs_cold misses.
 
 Run times
 ---------
@@ -636,8 +880,9 @@ Second cut: CI
    make up almost all of it.
 
 Second cut: simulator settings
-   The second cut has 181 transistors, 90 of them in the pulse path. The tx
-   testbench was run with gear at a 1 ps maximum step and with trapezoidal
+   The second cut had 143 transistor instances (164 devices counting
+   multipliers), 90 of them in the pulse path, a count first given here as
+   181 by mistake. The tx testbench was run with gear at a 1 ps maximum step and with trapezoidal
    integration at a 4 ps step, both with 10 ns of settling (``signoff sim``,
    schematic). The tt columns are the kept design. The ff_cold columns were
    run on the design before the decision ties were weakened, the same
@@ -662,6 +907,12 @@ Second cut: simulator settings
    sim`` at tt with one other run on the machine). The tx testbench uses
    trapezoidal integration at 4 ps. The divider testbench, which times edges
    in picoseconds, keeps gear at 1 ps.
+
+Current design: one tx run
+   With the divider mend and the driver's line buffer (148 transistor
+   instances, 171 devices counting multipliers), one tx run at tt took
+   1.3 CPU minutes (``signoff sim``, trapezoidal at 4 ps, on an otherwise
+   idle machine, timed by the shell).
 
 Second cut: settling time
    The tx testbench starts the divider with a current kick and the summing

@@ -156,15 +156,15 @@ C {lab_pin.sym} 2420 1130 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 2420 1100 0 0 {name=l92 lab=vss}
 T {W 8u L 0.13u: shunt device, short for a fast loop} 2440 1030 0 0 0.2 0.2 {}
 T {Mirror gate line: the reference drives one NMOS, the PMOS mirrors hang on vpd} 0 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MNE l=0.5u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MNE l=0.5u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 0 {name=l93 lab=vpd}
 C {lab_pin.sym} 380 1400 0 0 {name=l94 lab=vn}
 C {lab_pin.sym} 420 1430 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 420 1400 0 0 {name=l96 lab=vss}
-T {m 2: 50 uA into the vpd diode} 440 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=MPE l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {m 3: 75 uA into the vpd diode, so vpd settles within 1 ns at ss_hot} 440 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=MPE l=0.5u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 0 {name=l97 lab=vdd_lo}
 C {lab_pin.sym} 780 1400 0 0 {name=l98 lab=vpd}
 C {lab_pin.sym} 820 1430 0 0 {name=l99 lab=vpd}
 C {lab_pin.sym} 820 1400 0 0 {name=l100 lab=vdd_lo}
-T {m 2: vpd diode, keeps the mirror gates off the reference loop} 840 1330 0 0 0.2 0.2 {}
+T {m 3: vpd diode, keeps the mirror gates off the reference loop} 840 1330 0 0 0.2 0.2 {}

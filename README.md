@@ -33,39 +33,45 @@ divider rows from 4.7, 4.9 and 5.1 GHz. A row that is not met stands in
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
 |---|---|---|---|---|---|---|
-| function_typical (SSB margin) | at least 20 dB at tt | 49.9 dB | | | | yes |
-| function (SSB margin) | at least 20 dB | 49.9 dB | 38.4 dB | 30.5 dB | 40.8 dB | yes |
-| image_rejection | at least 33 dBc | 75.8 dBc | 61.0 dBc | 35.4 dBc | 95.3 dBc | yes |
-| image_rejection_mismatch | at least 33 dBc, 8 samples | 28.8 to 59.8 dBc | | | | no |
-| image_rejection_stretch | at least 40 dBc, 8 samples | 28.8 to 59.8 dBc | | | | stretch |
-| lo_leakage | at most -30 dBc | -57.4 dBc | -54.8 dBc | -30.5 dBc | -54.0 dBc | yes |
-| lo_leakage_mismatch | at most -30 dBc, 8 samples | -38.5 dBc at worst | | | | yes |
-| counter_im3 | at most -45 dBc at tt | -49.9 dBc | | | | yes |
-| output_power | at least -6 dBm | -5.42 dBm | -7.84 dBm | -19.7 dBm | -2.70 dBm | no |
-| supply_power | at most 17 mW at tt | 19.9 mW | | | | no |
+| function_typical (SSB margin) | at least 20 dB at tt | 50.4 dB | | | | yes |
+| function (SSB margin) | at least 20 dB | 50.4 dB | 37.0 dB | 30.4 dB | 41.3 dB | yes |
+| image_rejection | at least 33 dBc | 81.6 dBc | 55.9 dBc | 35.6 dBc | 98.7 dBc | yes |
+| image_rejection_mismatch | at least 33 dBc, 8 samples | 28.7 to 58.0 dBc | | | | no |
+| image_rejection_stretch | at least 40 dBc, 8 samples | 28.7 to 58.0 dBc | | | | stretch |
+| lo_leakage | at most -30 dBc | -56.9 dBc | -49.4 dBc | -30.4 dBc | -54.0 dBc | yes |
+| lo_leakage_mismatch | at most -30 dBc, 8 samples | -38.3 dBc at worst | | | | yes |
+| counter_im3 | at most -45 dBc at tt | -50.4 dBc | | | | yes |
+| output_power | at least -6 dBm | -5.61 dBm | -8.10 dBm | -19.7 dBm | -3.06 dBm | no |
+| supply_power | at most 17 mW at tt | 19.77 mW | | | | no |
 | divider_order | 1 at 4.7, 4.9 and 5.1 GHz | 1 | 1 | 1 | 1 | yes |
-| bias_startup | at most 1000 ns | 30 ns | 43 ns | 45 ns | 19 ns | yes |
-| pulse_gap (own row) | at least 0 ps | 10.1 ps | -67.2 ps | -49.8 ps | 3.7 ps | no |
-| driver_vds_max (own row) | at most 1.5 V | 1.07 V | 0.94 V | 0.69 V | 1.33 V | yes |
+| bias_startup | at most 1000 ns | 37.6 ns | 52.7 ns | 56.1 ns | 23.8 ns | yes |
+| pulse_gap (own row) | at least 0 ps | 10.2 ps | -50.6 ps | -57.6 ps | 3.5 ps | no |
+| driver_vds_max (own row) | at most 1.5 V | 1.05 V | 0.95 V | 0.69 V | 1.29 V | yes |
 | model_agreement | at most 2 dB | | | | | not built |
 
+`signoff/qmod_crossed.toml` adds one crossed corner, ss devices with bcs
+passives at 1.08 V and -20 C, where the divider once stopped. Its row
+divider_order holds there at 4.7, 4.9 and 5.1 GHz (`signoff run`,
+schematic).
+
 The whole circuit modulates at every locked corner, but the pulse path is
-at the edge of its speed at 1.08 V with ss models, where an inverter with a
-fanout of three takes about 90 ps against a pulse of 98 to 104 ps. At
-ss_hot the pulses do not reach full swing, so output power falls to
--19.7 dBm. At ss_cold the pulses overlap by 0.4 to 67 ps from 4.7 to
-5.1 GHz, and at ss_hot by 50 ps at 5.1 GHz. The converters' threshold mismatch
-spreads image rejection below the limit in three of the eight samples, and
-the pulse path draws about 7.7 mA against the 4.1 mA planned, which takes
-supply power to 19.9 mW. `doc/design_notes.rst` gives each failure with its
-cause and the attempts made, and `doc/design_review.rst` the review of the
-plan with the test that covers each finding.
+too slow at 1.08 V with ss models. Driven by ideal phases, its gate needs
+about 110 ps of input window to give a full-swing pulse at the switch gates
+there, against a quarter period of 98 to 106 ps. At ss_hot the pulses do not
+reach full swing, so output power falls to -19.7 dBm, and at ss_cold and
+ss_hot the pulses overlap by up to 58 ps at 5.1 GHz. The converters'
+threshold mismatch spreads image rejection below the limit in three of the
+eight samples, and the pulse path draws about 7.7 mA against the 4.1 mA
+planned, which takes supply power to 19.77 mW. `doc/design_notes.rst` gives
+each failure with its cause and the attempts made, and
+`doc/design_review.rst` the review of the plan with the test that covers
+each finding.
 
 One whole-circuit tx run (63.3 ns, trapezoidal integration at a 4 ps
-maximum step, 181 transistors) takes 2.3 CPU minutes at tt (7.1 with gear at
-a 1 ps step). `.ci/run` on a fresh clone with an empty HOME took 12.2 minutes
-on eight cores (72.5 CPU minutes). On two cores that is an estimated 37
-minutes, which was not run.
+maximum step, 148 transistor instances) took 1.3 CPU minutes at tt on an
+otherwise idle machine (`signoff sim`). The same run with gear at a 1 ps
+step took 7.1 CPU minutes on the design before the driver's line buffer,
+against 2.3 for the trapezoidal run beside it. CI_TIME_PLACEHOLDER
 
 ## Ports
 
@@ -99,7 +105,7 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf cells and runs the tx testbench at tt through `signoff sim`, printing its figures |
-| `make check` | netlists everything, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make check` | netlists everything, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` (`qmod.toml` and `qmod_crossed.toml`) |
 | `make test` | the unit tests of the measurement scripts alone |
 | `make crossed` | the divider and start-up testbenches at the crossed corners (ss, ff, sf and fs at 1.08 V hot and cold, tt with each passive corner), outside CI |
 | `make pulse-mismatch` | the block mismatch run of the pulse edges at the switch gates, one device group at a time, outside CI |
