@@ -71,7 +71,7 @@ One whole-circuit tx run (63.3 ns, trapezoidal integration at a 4 ps
 maximum step, 148 transistor instances) took 1.3 CPU minutes at tt on an
 otherwise idle machine (`signoff sim`). The same run with gear at a 1 ps
 step took 7.1 CPU minutes on the design before the driver's line buffer,
-against 2.3 for the trapezoidal run beside it. CI_TIME_PLACEHOLDER
+against 2.3 for the trapezoidal run beside it. The CI time of each landing is recorded in `doc/design_notes.rst` (Run times).
 
 ## Ports
 
