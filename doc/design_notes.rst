@@ -223,27 +223,27 @@ Summing node heavier than planned
 Pulse generator, second cut
 ---------------------------
 
-The second cut buffers each divider pair with a ``cml_buf`` and converts
-each phase with its own ``cml2cmos``. Three designs were tried in a block
+The second cut buffers each divider pair with a ``cml_buf`` and converts each
+phase with its own ``cml2cmos``. The first three designs were tried in a block
 testbench of ``pulsegen`` with its switch-gate loads (two 32 um switches and
-20 fF a pulse), driven by a stand-in for the divider: a sine at f2lo/2
-through 450 ohm a side, at the swing and common mode that the new divider
-gave at each corner (0.19 V peak a side about 0.94 V at tt, 0.12 to 0.145 V
-about 0.83 V at 1.08 V), with gear at a 1 ps step (schematic).
+20 fF a pulse), driven by a stand-in for the divider: a sine at f2lo/2 through
+450 ohm a side, at the swing and common mode that the new divider gave at each
+corner (0.19 V peak a side about 0.94 V at tt, 0.12 to 0.145 V about 0.83 V at
+1.08 V), with gear at a 1 ps step (schematic).
 
 Attempt 1: replica-biased inverter
    Each phase was AC-coupled into a 5 um and 10 um inverter biased through
-   rsil from a replica inverter with its input tied to its output, as
-   planned. It gave pulses at tt, ff_cold, tt with either passive corner,
-   ff with wcs passives hot and fs cold, with widths within 1.8 ps of each
-   other. At 1.08 V with ss models the replica carried 2.4 uA (22 uA at tt),
-   because Vthn + |Vthp| is close to the supply, so the signal inverter
+   rsil from a replica inverter with its input tied to its output, as planned.
+   It gave pulses at tt, ff_cold, tt with either passive corner, ff with wcs
+   passives hot and fs cold, with widths within 1.8 ps of each other. At 1.08
+   V with ss models the replica carried 2.4 uA (22 uA at tt), because Vthn
+   plus the magnitude of Vthp is close to the supply, so the signal inverter
    rectified the small swing, its output centre moved 60 mV, and the phase
-   duty reached 59 to 70%. ss_hot and ss with bcs passives gave no pulses,
-   and ss_cold only at 4.7 and 4.8 GHz with the larger source. The buffer
-   gave 0.27 to 0.48 Vpp a side against the 0.6 Vpp planned, limited by the
-   10 um input pair and the converter's load. The pulse gap came from
-   deliberately weak devices, and 10% of width moved it from -6 to +12 ps.
+   duty reached 59 to 70%. ss_hot and ss with bcs passives gave no pulses, and
+   ss_cold only at 4.7 and 4.8 GHz with the larger source. The buffer gave
+   0.27 to 0.48 Vpp a side against the 0.6 Vpp planned, limited by the 10 um
+   input pair and the converter's load. The pulse gap came from deliberately
+   weak devices, and 10% of width moved it from -6 to +12 ps.
 
 Attempt 2: split gate bias and cross-coupled phases
    The signal inverter's NMOS and PMOS gates are coupled and biased apart,
@@ -327,15 +327,14 @@ Attempt 4: DC-coupled converter and gates timed by rising edges only
    ss_cold for the kept converter. The gate could not be timed for every
    corner, though (widths and smallest gaps in ps, tx figures at 4.8 GHz):
 
-   ==================================  ==================  ==================  ==================
-   gate                                tt, 4.8 GHz         ss_cold, 5.1 GHz    ss_hot, 4.7 GHz
-   ==================================  ==================  ==================  ==================
-   transmission gate 1 um on the       95.4, gap 8.7       no pulses           no pulses
+   ==================================  =====================  =====================  =====================
+   gate                                tt, 4.8 GHz            ss_cold, 5.1 GHz       ss_hot, 4.7 GHz
+   ==================================  =====================  =====================  =====================
+   transmission gate 1 um on the       95.4, gap 8.7          no pulses              no pulses
    start, NAND and three inverters
-   transmission gate 4 um, NAND 8 um,  126.5, gap -22.5,   91 to 108, gap -10, 109 to 119, gap
-   one inverter 10 um and 20 um        -4.63 dBm, 19.44 mW -12.94 dBm at 4.8   -12, -18.91 dBm
-                                                           GHz                 at 4.8 GHz
-   ==================================  ==================  ==================  ==================
+   transmission gate 4 um, NAND 8 um,  126.5, gap -22.5,      91 to 108, gap -10,    109 to 119, gap -12,
+   one inverter 10 um and 20 um        -4.63 dBm, 19.44 mW    -12.94 dBm at 4.8 GHz  -18.91 dBm at 4.8 GHz
+   ==================================  =====================  =====================  =====================
 
    With the one-inverter gate the pulses peaked at only 0.85 V at ss_cold
    and 0.94 V at ss_hot with edges of about 80 ps, so the switches barely
@@ -733,16 +732,16 @@ Driver current drifting through the tx window
    A copy of the same deck settled 20 ns. The two disagreed by far more than
    0.2 dB (schematic, tt):
 
-   ================  ===========  ===========
-   figure            settle 10 ns settle 20 ns
-   ================  ===========  ===========
-   ssb_margin_db     29.04        32.66
-   irr_db            35.03        38.18
-   lo_leakage_dbc    -29.33       -33.49
-   cim3_dbc          -41.11       -38.83
-   pout_dbm          -6.72        -7.03
-   supply_mw         19.16        18.73
-   ================  ===========  ===========
+   ================  ============  ============
+   figure            settle 10 ns  settle 20 ns
+   ================  ============  ============
+   ssb_margin_db     29.04         32.66
+   irr_db            35.03         38.18
+   lo_leakage_dbc    -29.33        -33.49
+   cim3_dbc          -41.11        -38.83
+   pout_dbm          -6.72         -7.03
+   supply_mw         19.16         18.73
+   ================  ============  ============
 
    The driver's supply current fell from 7.4 mA to 5.4 mA across the window.
    In the operating point every pulse is low, so every switch is off and the
@@ -753,29 +752,29 @@ Driver current drifting through the tx window
    and LO bins. The testbench now starts the summing node at 0.3 V with
    ``.ic``. With that change (schematic, tt):
 
-   ================  ===========  ===========
-   figure            settle 10 ns settle 20 ns
-   ================  ===========  ===========
-   ssb_margin_db     45.94        46.50
-   irr_db            53.44        60.27
-   lo_leakage_dbc    -47.99       -47.56
-   cim3_dbc          -45.94       -46.50
-   pout_dbm          -7.69        -7.65
-   supply_mw         17.98        18.01
-   ================  ===========  ===========
+   ================  ============  ============
+   figure            settle 10 ns  settle 20 ns
+   ================  ============  ============
+   ssb_margin_db     45.94         46.50
+   irr_db            53.44         60.27
+   lo_leakage_dbc    -47.99        -47.56
+   cim3_dbc          -45.94        -46.50
+   pout_dbm          -7.69         -7.65
+   supply_mw         17.98         18.01
+   ================  ============  ============
 
    A third copy settled 40 ns (schematic, tt):
 
-   ================  ===========  ===========
-   figure            settle 20 ns settle 40 ns
-   ================  ===========  ===========
-   ssb_margin_db     46.50        45.42
-   irr_db            60.27        67.26
-   lo_leakage_dbc    -47.56       -55.03
-   cim3_dbc          -46.50       -45.42
-   pout_dbm          -7.65        -7.62
-   supply_mw         18.01        18.04
-   ================  ===========  ===========
+   ================  ============  ============
+   figure            settle 20 ns  settle 40 ns
+   ================  ============  ============
+   ssb_margin_db     46.50         45.42
+   irr_db            60.27         67.26
+   lo_leakage_dbc    -47.56        -55.03
+   cim3_dbc          -46.50        -45.42
+   pout_dbm          -7.65         -7.62
+   supply_mw         18.01         18.04
+   ================  ============  ============
 
    Output power and supply power hold within 0.03 dB, but the small tones
    still move by 1 to 7 dB, so the rule that doubling the settling time moves
@@ -878,6 +877,14 @@ Second cut: CI
    minutes), and ended with SIGNOFF OPEN and exit 0. The twelve tx runs, the
    twelve divider runs with their twelve fault reruns and the start-up runs
    make up almost all of it.
+
+Divider mend and driver line buffer: CI
+   ``.ci/run`` on a fresh clone of b57bf15, with an empty HOME and the
+   shared folder beside it, took 9.1 minutes on eight cores (52.2 CPU
+   minutes, user and system time of the shell), and ended with exit 0:
+   SIGNOFF OPEN for ``qmod.toml``, both planted faults caught, and SIGNOFF
+   PASS for ``qmod_crossed.toml``. On a machine of two cores that is an
+   estimated 27 to 30 minutes, which was not run.
 
 Second cut: simulator settings
    The second cut had 143 transistor instances (164 devices counting
