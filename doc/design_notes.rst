@@ -860,6 +860,10 @@ same loss of speed at 1.08 V as ss_hot. The crossing where the divider was
 mended is kept as the row divider_order of ``signoff/qmod_crossed.toml`` at
 4.7, 4.9 and 5.1 GHz, which CI runs (3.4 CPU minutes). ``make crossed``
 itself ends with an error, because the pulse gap at ss_bcs_cold misses.
+``signoff/sweeps/crossings.toml`` now includes that file for the crossing,
+the divider testbench and the order row, so ``make crossed`` also checks the
+order at 4.9 GHz at every crossing. The table above was made before that
+change, at 4.7 and 5.1 GHz only.
 
 Run times
 ---------

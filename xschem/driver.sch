@@ -32,7 +32,7 @@ C {lab_pin.sym} 2420 170 0 0 {name=l9 lab=mid_r}
 C {lab_pin.sym} 2380 200 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 2420 230 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 2420 200 0 0 {name=l12 lab=vss}
-T {2 fingers of 3.55u: about 90 uA here, and the buffer adds about 35 mV on the line. Together with the buffer, vdd_rf stays at 4.2 mA at tt} 2440 130 0 0 0.2 0.2 {}
+T {2 fingers of 3.55u: about 90 uA here, and the buffer adds about 35 mV on the line. Together with the buffer, vdd_rf stays at about 4.1 mA at tt} 2440 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MBC l=0.13u w=7.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 170 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 2780 200 0 0 {name=l14 lab=vdd_rf}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 820 770 0 0 {name=l41 lab=vsh}
 C {lab_pin.sym} 780 800 0 0 {name=l42 lab=line}
 C {lab_pin.sym} 820 830 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 820 800 0 0 {name=l44 lab=vss}
-T {W 1u L 1u: about 13 uA sink. It runs near triode at 0.08 to 0.14 V, which leaves the line about 35 mV above ibias} 840 730 0 0 0.2 0.2 {}
+T {W 1u L 1u: about 13 uA sink. It runs near triode at 0.08 to 0.16 V, which leaves the line about 35 mV above ibias} 840 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPF l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l45 lab=line}
 C {lab_pin.sym} 1180 800 0 0 {name=l46 lab=vsh}
