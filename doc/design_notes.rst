@@ -116,7 +116,8 @@ Divider stopped at ss with bcs passives
    the clock coupling 1014 fF and the gate bias 800 ohm, and the latch loads
    are 470 ohm on a 46 um tail. The table gives the peak swing a side of the
    divider outputs for each state tried, from a block testbench of ``qdiv``
-   on the bias cell with two ``cml_buf`` loads (gear, 1 ps, schematic).
+   on the bias cell with two ``cml_buf`` loads (gear, 1 ps, schematic, outside
+   the repository).
 
    ==============================================  ====================  ================
    state                                           ss_bcs_cold, 4.7 GHz  ss_hot, 5.1 GHz
@@ -347,26 +348,26 @@ Attempt 4: DC-coupled converter and gates timed by rising edges only
 Speed limit of the pulse gate at 1.08 V
    The gate was then simulated alone, driven by ideal 50% phases (pulse
    sources with 40 ps edges at tt, 60 ps at ss and 30 ps at ff_cold) into two
-   32 um switch gates a pulse, with the channels at 0.3 V (plain ngspice,
-   1 ps, schematic). The kept ``pulse_and`` gives 90.9 ps at tt and 101.2 ps
-   at ff_cold, but no pulse at all at ss_cold or ss_hot (peaks of 13 to
-   51 mV), so in the whole circuit its pulses at ss exist only because the
-   phase duty there exceeds 50%. A NAND of 10 um with one 12 um and 24 um
-   inverter gives full swing at ss (peaks of 1.02 V or more) with widths
-   14 to 22 ps over a quarter period at every corner. Narrowing that pulse
-   at its inputs by 25 ps (phase duty 0.44) gives 94.6 ps at tt, but 61 ps
-   runts of 0.74 V at ss_cold and 4.7 GHz and none at 5.1 GHz. With 16 um
-   switches and a phase duty of 0.46 the pulse overlaps at tt (105.0 ps)
-   and peaks at 0.93 V at ss and 5.1 GHz. A delay placed on the start input
-   (a transmission gate of 1 to 2 um, or two inverters) grows much more at
-   ss than the inverter on the end input, and removes the pulse there.
-   The gate needs about 110 ps of input window for a full-swing pulse into
-   the switch gates at ss and 1.08 V, against a quarter period of 98 ps at
-   5.1 GHz, so a pulse that stays within a quarter period at tt is a runt at
-   ss, and one that is full at ss overlaps at tt. A faster gate at the same
-   switch load needs roughly twice the gate current at tt, which supply
-   power cannot carry (see Supply power). The pulse gap at ss and output
-   power at ss_hot stay open.
+   32 um switch gates a pulse, with the channels at 0.3 V (plain ngspice, 1
+   ps, schematic, decks outside the repository). The kept ``pulse_and`` gives
+   90.9 ps at tt and 101.2 ps at ff_cold, but no pulse at all at ss_cold or
+   ss_hot (peaks of 13 to 51 mV), so in the whole circuit its pulses at ss
+   exist only because the phase duty there exceeds 50%. A NAND of 10 um with
+   one 12 um and 24 um inverter gives full swing at ss (peaks of 1.02 V or
+   more) with widths 14 to 22 ps over a quarter period at every corner.
+   Narrowing that pulse at its inputs by 25 ps (phase duty 0.44) gives 94.6 ps
+   at tt, but 61 ps runts of 0.74 V at ss_cold and 4.7 GHz and none at 5.1
+   GHz. With 16 um switches and a phase duty of 0.46 the pulse overlaps at tt
+   (105.0 ps) and peaks at 0.93 V at ss and 5.1 GHz. A delay placed on the
+   start input (a transmission gate of 1 to 2 um, or two inverters) grows much
+   more at ss than the inverter on the end input, and removes the pulse there.
+   The gate needs about 110 ps of input window for a full-swing pulse into the
+   switch gates at ss and 1.08 V, against a quarter period of 98 ps at 5.1
+   GHz, so a pulse that stays within a quarter period at tt is a runt at ss,
+   and one that is full at ss overlaps at tt. A faster gate at the same switch
+   load needs roughly twice the gate current at tt, which supply power cannot
+   carry (see Supply power). The pulse gap at ss and output power at ss_hot
+   stay open.
 
 Image rejection over the mismatch samples (open)
    The eight fixed-seed samples at tt were run on the whole circuit (tx
@@ -481,9 +482,10 @@ Slow vbn and vbp_trim
    10 ns, and raised the trim unit current at ss_hot by 28%, so it was
    rejected.
 
-   Each node was pulsed with 100 ps of current in the whole circuit with
-   the LO off, and its settling read as the time after the pulse until the
-   deviation last exceeds 1/e of its peak (block testbench, schematic, ns):
+   Each node was pulsed with 100 ps of current in the whole circuit with the
+   LO off, and its settling read as the time after the pulse until the
+   deviation last exceeds 1/e of its peak (block testbench outside the
+   repository, schematic, ns):
 
    ==========  ==============  ==============  ==============  ==============
    node        tt              ss_cold         ss_hot          ff_cold
@@ -596,7 +598,7 @@ Common-mode settling of the gate bias
    rsil at ss_hot). The mirror input devices grew from 5.45 to 7.1 um, so
    vdd_rf stays at about 4.0 to 4.1 mA at tt with the pull-up. Three sizings
    failed first (block testbench of the switch quads, driver, balun and bias
-   cell):
+   cell, outside the repository, schematic):
 
    #. Level shift and follower of 8 um at L = 0.5 um: the level shift's sink
       ran in triode (80 mV), the line sat 76 mV above ibias, and vdd_rf rose
@@ -612,7 +614,8 @@ Common-mode settling of the gate bias
    current by +17% at ss_cold, +3% at ss_hot and -5% at ff_cold against tt.
    Its offset depends on how the two sinks match, which no mismatch run has
    checked. The time constants fitted to the slow tail of a pulse into the
-   gates (block testbench with one switch pair held on, schematic) are:
+   gates (block testbench with one switch pair held on, outside the
+   repository, schematic) are:
 
    ==============  ===================  ===================  ==============
    corner          common mode, before  common mode, after   differential
@@ -696,15 +699,15 @@ Output power at ss_cold and ss_hot (open)
    ==================  ==================  ==================
 
    At tt the summing node reaches 0.12 V of the ideal 0.18 V. At ss_hot it
-   reaches only 0.03 V, because the pulses there do not reach full swing
-   (see Pulse generator, second cut), so the output chain is not what limits
-   output power at ss_hot. Reaching -4.5 dBm there would need about 2.5 dB more gm
+   reaches only 0.03 V, because the pulses there do not reach full swing (see
+   Pulse generator, second cut), so the output chain is not what limits output
+   power at ss_hot. Reaching -4.5 dBm there would need about 2.5 dB more gm
    times gate voltage than 3.1 mA gives, or a driver bias whose gm does not
    follow rsil (for example one set by a switched cmim), which is not built.
 
    A fourth attempt gave the driver a reference of its own, a constant-gm
    core with L = 0.13 um devices and an rppd resistor, whose temperature
-   coefficient differs from rsil's. In the block testbench (a later copy
+   coefficient differs from rsil's. In the block testbench (outside the repository, a later copy
    whose baseline read -5.17 dBm at tt and -8.57 dBm at ss_hot) it gave
    -5.48, -7.74 and -8.20 dBm at tt, ss_cold and ss_hot (ff_cold not run),
    0.35 dB better at ss_hot than the kept chain with the gate line buffer
@@ -800,7 +803,8 @@ and the phase nodes take the rest. Three attempts were made (tx testbench
 at tt, ``signoff sim``, schematic):
 
 #. The DC-coupled converters with rising-edge gates of attempt 4 in the
-   pulse generator: 19.44 mW. A block testbench of the pulse path put it at
+   pulse generator: 19.44 mW. A block testbench of the pulse path (outside the repository, schematic)
+   put it at
    7.1 mA (``cml_buf`` 1.36, converters 3.0, gates 2.75), because the
    converters' tails (1 mA) and their stronger output stages replace what
    the ties and ``trip_ref`` saved.
@@ -892,13 +896,14 @@ Divider mend and driver line buffer: CI
 
 Second cut: simulator settings
    The second cut had 143 transistor instances (164 devices counting
-   multipliers), 90 of them in the pulse path, a count first given here as
-   181 by mistake. The tx testbench was run with gear at a 1 ps maximum step and with trapezoidal
-   integration at a 4 ps step, both with 10 ns of settling (``signoff sim``,
-   schematic). The tt columns are the kept design. The ff_cold columns were
-   run on the design before the decision ties were weakened, the same
-   circuit in both. ss_hot was also run on that design and gave no output in
-   either run, so ff_cold is the second corner with a spectrum.
+   multipliers), 90 of them in the pulse path, a count first given here as 181
+   by mistake. The tx testbench was run with gear at a 1 ps maximum step and
+   with trapezoidal integration at a 4 ps step, both with 10 ns of settling
+   (``signoff sim``, schematic). The tt columns are the kept design. The
+   ff_cold columns were run on the design before the decision ties were
+   weakened, the same circuit in both. ss_hot was also run on that design and
+   gave no output in either run, so ff_cold is the second corner with a
+   spectrum.
 
    ===============  ==========  ==========  ==========  ==========
    figure           tt, gear    tt, trap    ff, gear    ff, trap
