@@ -893,6 +893,10 @@ Divider mend and driver line buffer: CI
    SIGNOFF OPEN for ``qmod.toml``, both planted faults caught, and SIGNOFF
    PASS for ``qmod_crossed.toml``. On a machine of two cores that is an
    estimated 27 to 30 minutes, which was not run.
+   A second run, on 97d786a after the crossings sweep began to include the
+   crossed-corner file, took 8.1 minutes (47.4 CPU minutes) in a fresh clone
+   in /tmp with an empty HOME, ended with exit 0, and printed the same
+   figures.
 
 Second cut: simulator settings
    The second cut had 143 transistor instances (164 devices counting
