@@ -9,8 +9,10 @@ JOBS ?= 4
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CORE_CELLS := lo_buf cml_latch cml_buf trip_ref cml2cmos cross_couple cross_couple_weak pulse_and switch_quad
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout
 
-.PHONY: all netlist tx check test signoff crossed pulse-mismatch clean
+.PHONY: all netlist layout layout-png tx check test signoff crossed pulse-mismatch clean
 .DELETE_ON_ERROR:
 
 all: tx
@@ -26,27 +28,42 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-tx: netlist
+# Draw the core from the kit's PCells
+layout: $(BUILD)/gds/qmod_core.gds $(BUILD)/netlist/qmod_core.spice
+
+$(BUILD)/gds/qmod_core.gds: $(wildcard layout/*.py)
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r layout/qmod_core.py -rd out=$(abspath $(@D))
+
+# Collect the core's schematic for LVS: its leaf cells and the levels above
+$(BUILD)/netlist/qmod_core.spice: $(CORE_CELLS:%=$(BUILD)/netlist/%.spice) spice/qdiv.spice spice/pulsegen.spice spice/qmod_core.spice
+	cat $^ > $@
+
+# Picture of the drawn core for the datasheet
+layout-png: $(BUILD)/gds/qmod_core.gds
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd out=doc/qmod_core_layout.png
+
+tx: netlist layout
 	signoff sim signoff/qmod.toml tx --corner tt --samples 0
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist
+signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: netlist test signoff
+check: netlist layout test signoff
 
 # Block mismatch of the pulse edges, outside CI
 pulse-mismatch: netlist
 	$(PYTHON) tools/pulse_mismatch.py --jobs $(JOBS)
 
 # Crossed corners of the short benches, outside CI
-crossed: netlist
+crossed: netlist layout
 	signoff sim signoff/sweeps/crossings.toml divider startup -j $(JOBS)
 
 clean:

@@ -3,7 +3,9 @@ Design notes
 
 Each design failure met while the blocks were built is kept here with its
 cause and fix. Figures are from the schematic, simulated with plain ngspice in
-block testbenches unless a run of ``signoff sim`` is named.
+block testbenches unless a run of ``signoff sim`` is named. The sections up to
+Crossed corners were written before the core was drawn, and Drawn core gives
+the figures of the extracted core.
 
 Divider
 -------
@@ -868,6 +870,122 @@ itself ends with an error, because the pulse gap at ss_bcs_cold misses.
 the divider testbench and the order row, so ``make crossed`` also checks the
 order at 4.9 GHz at every crossing. The table above was made before that
 change, at 4.7 and 5.1 GHz only.
+
+Drawn core
+----------
+
+``qmod_core`` is drawn by ``layout/qmod_core.py`` (``make layout``), which
+places the kit's PCells (SG13_dev nmos, pmos, rsil, cmim, ptap1, ntap1) for
+each leaf cell and wires them with explicit boxes and vias. The leaf cells
+are drawn by ``layout/divider.py``, ``layout/front.py`` and
+``layout/back.py`` on the primitives of ``layout/parts.py``. The GDS goes to
+``build/gds/`` and the picture ``doc/qmod_core_layout.png`` is made by
+``make layout-png`` (``layout/picture.py``).
+
+.. image:: qmod_core_layout.png
+   :width: 40%
+
+Floorplan
+   The I path stands left of the vertical axis and the Q path right, each a
+   mirror image of the other. From the bottom up: the summing tracks, the two
+   quads side by side, the four pulse gates (one over each quad input, every
+   pulse wire the same length and jog), the phase channel, the four
+   converters with a weak decision tie between the two of each pair, the
+   bias channel, the two ``cml_buf`` and ``trip_ref``, the data channel, the
+   master and slave latches (turned over, so that data faces the buffers and
+   clocks face ``lo_buf``), the clock channel and ``lo_buf`` (also turned
+   over). Signals run on Metal3 tracks in the channels and Metal4 drops to
+   the cells' Metal3 ports. Each row's Metal2 rails reach a vss and a vdd_lo
+   trunk of Metal4 on each side. The core is 108.8 by 288.3 um (31,400 um2).
+
+Matching in the cells
+   Every differential pair of the latches, ``lo_buf`` and ``cml_buf`` is
+   split into parallel halves placed ABBA, with dummies at the row ends in
+   the latches and ``lo_buf``. Load resistors, coupling caps and their
+   wiring are drawn as mirror pairs. The extraction puts the p and n wiring of
+   each pair within 0.4 fF of each other (``lo_buf`` outputs 11.91 and
+   11.91 fF, latch outputs 11.68 and 11.65 fF).
+
+Wiring capacitance and area of the leaf cells (``signoff extract`` of each
+leaf layout, run apart from CI, and the bounding box):
+
+==================  ===========  ================
+cell                area (um2)   wiring (fF)
+==================  ===========  ================
+lo_buf              4286         249.5
+cml_latch           707          83.7
+cml_buf             410          51.8
+trip_ref            706          26.2
+cml2cmos            730          106.3
+cross_couple        19.6         3.3
+cross_couple_weak   14.8         2.7
+pulse_and           109.9        23.4
+switch_quad         150.9        34.6
+==================  ===========  ================
+
+The wiring of a cell includes the coupling to the floating bodies of its
+rsil resistors, which Magic writes as separate nets. The whole core, with
+the channels, shields and trunks, carries about 1450 fF of wiring.
+
+What the extraction found
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each step below was judged by the divider testbench of
+``signoff/qmod_core.toml`` (``signoff sim``, extracted core, 4.8 GHz) and,
+where named, by the tx testbench of ``signoff/qmod.toml`` at tt.
+
+#. First layout, with tracks as long as their ports needed: the pulse
+   centres spread by 2.34 ps at tt and image rejection fell from 81.6 dBc
+   (schematic) to 35.1 dBc (tx). The converters' input tracks differed by
+   22 um, and neighbouring phase tracks switching in opposite directions ran
+   side by side for 60 to 70 um, so that the edge tracks and the middle
+   tracks saw different Miller loads. Fix: every group of matched tracks
+   takes the span of its widest member, and a Metal3 shield on vss runs
+   between every two matched tracks across the core. The spread fell to
+   0.22 ps at tt and image rejection rose to 62.6 dBc.
+#. At ss_hot the divider then stopped at 4.8 GHz, and with the divider
+   running (a shield pitch of 2 um) the pulses stayed at vdd_lo. The data
+   nets carried 31 to 33 fF of wiring against the 15 fF estimated in the
+   schematic, and the decision nodes, which had no wire load in the
+   schematic, carried 11 fF on tracks to ties at the ends of the gate row.
+   Removing only the decision nets' wiring from the extracted netlist gave
+   full pulses again. Fix: each converter pair now faces its decision
+   ports across its weak tie, which stands in the converter row, with about
+   8 um of Metal4 a side (5.5 to 5.7 fF with the tie), and the latches run at
+   1.35 mA on 400 ohm loads in place of 1.15 mA on 470 ohm (a tail of 54 um
+   in five fingers, loads of 56.8 um). Tried in the extracted netlist, the
+   latch with both changes divided at ss_hot and 5.1 GHz, where the lower
+   load alone lost its swing and the higher current alone lost the order,
+   and it kept its loop gain at ss_bcs_cold and 4.7 GHz.
+#. A net whose track lies nearer its ports has shorter drops, so the drops
+   of each matched group were made equal by continuing the short ones past
+   their tracks. In the data and clock channels this brought the divider's
+   quadrature error from -0.25 to -0.07 degrees at tt, and it is kept there.
+   In the phase channel it made the centre spread worse (ss_hot 2.76 ps
+   against 2.32 ps), because the continued drops run beside the drops of
+   other phases, and it was taken out there.
+
+The row pulse_centre_spread holds at tt (0.196 ps) but not at ss, where the
+pulses are slower (ss_cold 1.50 ps, ss_hot 2.37 ps, final layout). At ss the
+rises of the four pulses agree within 0.6 ps, while p0 ends early and p180
+ends late, so phase_qb falls early and phase_q late. The four phase nets
+carry equal totals within 0.5 fF, but their mutual coupling is not equal
+(0.64 fF from phase_i to phase_qb, 1.0 to 1.2 fF between the other pairs),
+because each gate's a and b drops run side by side for a length set by the
+order of the tracks. The schematic, without wire loads, spreads by 0.03 ps
+at ss_cold. The row stands in ``signoff/pending`` with these three attempts.
+
+Simulating the extracted core
+   Magic writes each finger as its own device and 2109 coupling capacitors,
+   so the extracted core has 406 transistors and 148 rsil segments against
+   148 transistor instances in the schematic. One divider run at tt took
+   9.5 CPU minutes with the sparse solver ngspice uses by default, against
+   1 minute on the schematic. With ``.options klu`` it took 3.0 minutes, and
+   its waveforms agreed with the default solver's within 10 nV over 2 ns, so
+   the divider and tx decks use KLU. One tx run at tt then took 3.7 CPU
+   minutes. Trapezoidal integration at 2 ps gave the same pulse figures
+   within 0.01 ps at tt in half the time, but the divider deck keeps gear at
+   1 ps, which has held at every corner so far.
 
 Run times
 ---------

@@ -28,16 +28,4 @@ xgate_90 vdd_lo vss phase_q phase_i p90 pulse_and
 xgate_180 vdd_lo vss phase_ib phase_q p180 pulse_and
 xgate_270 vdd_lo vss phase_qb phase_ib p270 pulse_and
 
-* add estimated wire loads
-xwire_buf_i buf_i vss cparasitic C=10f
-xwire_buf_ib buf_ib vss cparasitic C=10f
-xwire_buf_q buf_q vss cparasitic C=10f
-xwire_buf_qb buf_qb vss cparasitic C=10f
-xwire_phase_i phase_i vss cparasitic C=15f
-xwire_phase_ib phase_ib vss cparasitic C=15f
-xwire_phase_q phase_q vss cparasitic C=15f
-xwire_phase_qb phase_qb vss cparasitic C=15f
-xwire_bias_n bias_n vss cparasitic C=20f
-xwire_bias_p bias_p vss cparasitic C=20f
-
 .ends pulsegen

@@ -11,12 +11,4 @@ xmaster vdd_lo vss q_n q_p clk_p clk_n i_p i_n vbn cml_latch
 * Track lo2x_n high into q
 xslave vdd_lo vss i_p i_n clk_n clk_p q_p q_n vbn cml_latch
 
-* Add estimated wire loads
-xwire_clk_p clk_p vss cparasitic C=10f
-xwire_clk_n clk_n vss cparasitic C=10f
-xwire_i_p i_p vss cparasitic C=15f
-xwire_i_n i_n vss cparasitic C=15f
-xwire_q_p q_p vss cparasitic C=15f
-xwire_q_n q_n vss cparasitic C=15f
-
 .ends qdiv

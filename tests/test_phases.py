@@ -135,6 +135,71 @@ class Pulses(unittest.TestCase):
             phases.pulse_timing(self.time, pulses, 1e-9, 3e-9)
 
 
+class Centres(unittest.TestCase):
+    def setUp(self):
+        self.time = wavegen.uneven_time(0.0, 4e-9)
+        self.quarter = LO_PERIOD / 4
+
+    def spread(self, starts, widths=None):
+        widths = widths or [95e-12] * 4
+        pulses = pulse_set(self.time, widths, starts)
+        return phases.centre_spread(self.time, pulses, 1e-9, 3e-9, LO_PERIOD)
+
+    def test_ideal_quarters(self):
+        print("  four pulses in exact quarters")
+        spread, deviations = self.spread([k * self.quarter for k in range(4)])
+        self.assertAlmostEqual(spread, 0.0, delta=0.02e-12)
+
+    def test_one_late_pulse(self):
+        print("  p90 late by 2 ps")
+        starts = [k * self.quarter for k in range(4)]
+        starts[1] += 2e-12
+        spread, deviations = self.spread(starts)
+        self.assertAlmostEqual(spread, 2e-12, delta=0.05e-12)
+        self.assertAlmostEqual(deviations[1] - deviations[0], 2e-12, delta=0.05e-12)
+
+    def test_early_and_late_either_order(self):
+        print("  p0 early and p270 late by 1.5 ps, then the other way round")
+        starts = [k * self.quarter for k in range(4)]
+        for sign in (1, -1):
+            shifted = list(starts)
+            shifted[0] -= sign * 1.5e-12
+            shifted[3] += sign * 1.5e-12
+            spread, deviations = self.spread(shifted)
+            self.assertAlmostEqual(spread, 3e-12, delta=0.05e-12)
+            self.assertAlmostEqual(deviations[3] - deviations[0], sign * 3e-12, delta=0.05e-12)
+
+    def test_wider_pulse_moves_its_centre(self):
+        print("  p180 4 ps wider from the same rise")
+        spread, deviations = self.spread([k * self.quarter for k in range(4)],
+                                         [95e-12, 95e-12, 99e-12, 95e-12])
+        self.assertAlmostEqual(spread, 2e-12, delta=0.05e-12)
+        self.assertGreater(deviations[2], deviations[0])
+
+    def test_inverted_pulse_is_far_off(self):
+        print("  p270 inverted, so its centre falls in the gap")
+        pulses = pulse_set(self.time, [95e-12] * 4)
+        pulses[3] = 1.2 - pulses[3]
+        spread, _ = phases.centre_spread(self.time, pulses, 1e-9, 3e-9, LO_PERIOD)
+        self.assertGreater(spread, 50e-12)
+
+    def test_runts_after_full_start(self):
+        print("  full pulses at first, then 0.4 V runts, p180 late by 1 ps")
+        starts = [k * self.quarter for k in range(4)]
+        starts[2] += 1e-12
+        pulses = pulse_set(self.time, [95e-12] * 4, starts)
+        settled = self.time > 0.8e-9
+        pulses = [np.where(settled, wave / 3.0, wave) for wave in pulses]
+        spread, deviations = phases.centre_spread(self.time, pulses, 1e-9, 3e-9, LO_PERIOD)
+        self.assertAlmostEqual(spread, 1e-12, delta=0.05e-12)
+
+    def test_dead_pulse_fails(self):
+        pulses = pulse_set(self.time, [95e-12] * 4)
+        pulses[1] = np.zeros_like(self.time)
+        with self.assertRaises(phases.WaveError):
+            phases.centre_spread(self.time, pulses, 1e-9, 3e-9, LO_PERIOD)
+
+
 class CommandLine(unittest.TestCase):
     def run_tool(self, path, f2lo="4.8e9"):
         environment = dict(os.environ)
@@ -167,6 +232,7 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(printed["order_ok"], "1")
         self.assertAlmostEqual(float(printed["pulse_width_min_ps"]), 95.0, delta=0.3)
         self.assertAlmostEqual(float(printed["pulse_width_spread_ps"]), 0.0, delta=0.3)
+        self.assertAlmostEqual(float(printed["pulse_centre_spread_ps"]), 0.0, delta=0.05)
 
     def test_reversed_record_prints_zero(self):
         with tempfile.TemporaryDirectory() as directory:

@@ -111,6 +111,35 @@ def pulse_timing(time, pulses, start, stop):
     return min(widths), max(widths), min(gaps), max(means) - min(means)
 
 
+def centre_spread(time, pulses, start, stop, period):
+    """Spread of the four pulse centres about their ideal quarter spacing.
+
+    Each pulse's centre (rise and fall at the middle of its swing inside the
+    window, averaged) is taken as a phase of the LO period, less its own
+    quarter, and averaged over the pulses rising inside start..stop. Returns
+    the largest less the smallest deviation and the four deviations about
+    their mean, in seconds."""
+    angles = []
+    inside = (time >= start) & (time <= stop)
+    for index, (name, wave) in enumerate(zip(PULSES, pulses)):
+        level = 0.5 * (np.max(wave[inside]) + np.min(wave[inside]))
+        rises = crossings(time, wave, level, True)
+        falls = crossings(time, wave, level, False)
+        centres = []
+        for rise in rises[(rises >= start) & (rises <= stop)]:
+            later_falls = falls[falls > rise]
+            if len(later_falls):
+                centres.append(0.5 * (rise + later_falls[0]))
+        if not centres:
+            raise WaveError(f"pulse {name} has no complete pulse in the window")
+        phasors = np.exp(1j * (2 * np.pi * np.array(centres) / period - index * np.pi / 2))
+        angles.append(np.angle(np.mean(phasors)))
+    angles = np.array(angles)
+    reference = np.angle(np.mean(np.exp(1j * angles)))
+    deviations = np.angle(np.exp(1j * (angles - reference))) * period / (2 * np.pi)
+    return np.max(deviations) - np.min(deviations), deviations
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", default="divider.dat")
@@ -135,14 +164,19 @@ def main(argv=None):
     start = time[-1] - PULSE_WINDOW_PERIODS * 2.0 / f2lo
     try:
         narrow, wide, gap, spread = pulse_timing(time, waves[4:], start, time[-1])
+        print(f"pulse_width_min_ps = {narrow * 1e12:.2f}")
+        print(f"pulse_width_max_ps = {wide * 1e12:.2f}")
+        print(f"pulse_gap_min_ps = {gap * 1e12:.2f}")
+        print(f"pulse_width_spread_ps = {spread * 1e12:.2f}")
     except WaveError as error:
         print(f"pulses: {error}", file=sys.stderr)
-        return
-    print(f"pulse_width_min_ps = {narrow * 1e12:.2f}")
-    print(f"pulse_width_max_ps = {wide * 1e12:.2f}")
-    print(f"pulse_gap_min_ps = {gap * 1e12:.2f}")
-    print(f"pulse_width_spread_ps = {spread * 1e12:.2f}")
 
+    # Runt pulses still have centres, taken at the middle of their own swing
+    try:
+        centres, _ = centre_spread(time, waves[4:], start, time[-1], 2.0 / f2lo)
+        print(f"pulse_centre_spread_ps = {centres * 1e12:.3f}")
+    except WaveError as error:
+        print(f"pulse centres: {error}", file=sys.stderr)
 
 if __name__ == "__main__":
     main()

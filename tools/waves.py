@@ -33,14 +33,18 @@ def load(path, names):
     if len(header) < 2 or not rows:
         raise WaveError(f"{path}: no data")
     data = np.array(rows)
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    # ngspice can write its last breakpoint twice; keep the later sample
+    data = data[np.append(steps > 0, True)]
+    if len(data) < 2:
+        raise WaveError(f"{path}: time does not increase")
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
     missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise WaveError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise WaveError(f"{path}: time does not increase")
-    return time, [columns[name.lower()] for name in names]
+    return data[:, 0], [columns[name.lower()] for name in names]
 
 
 def run_file(path):

@@ -37,15 +37,15 @@ C {lab_pin.sym} 620 270 0 0 {name=l21 lab=q_p}
 C {lab_pin.sym} 580 300 0 0 {name=l22 lab=q_n}
 C {lab_pin.sym} 620 330 0 0 {name=l23 lab=hold}
 C {lab_pin.sym} 620 300 0 0 {name=l24 lab=vss}
-T {470 ohm: loop gain at ss with bcs passives, settles in half a 5.1 GHz period at ss_hot} 1160 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 300 0 0 {name=R1 w=1e-6 l=66.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {400 ohm: tracks in half a 5.1 GHz period at ss_hot with the drawn wiring, loop gain at ss with bcs passives} 1160 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1200 300 0 0 {name=R1 w=1e-6 l=56.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l25 lab=vdd_lo}
 C {lab_pin.sym} 1200 330 0 0 {name=l26 lab=q_p}
-C {sg13g2_pr/rsil.sym} 1800 300 0 0 {name=R2 w=1e-6 l=66.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1800 300 0 0 {name=R2 w=1e-6 l=56.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l27 lab=vdd_lo}
 C {lab_pin.sym} 1800 330 0 0 {name=l28 lab=q_n}
-T {W 46u L 0.3u: trimmed with the 470 ohm loads to keep the swing and common mode} -40 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M7 l=0.3u w=46u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 54u L 0.3u: 1.35 mA, trimmed with the 400 ohm loads to keep the swing} -40 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M7 l=0.3u w=54u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l29 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 20 630 0 0 {name=l31 lab=vss}

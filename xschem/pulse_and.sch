@@ -64,7 +64,3 @@ C {lab_pin.sym} 220 1170 0 0 {name=l37 lab=vdd_lo}
 C {lab_pin.sym} 180 1200 0 0 {name=l38 lab=s2}
 C {lab_pin.sym} 220 1230 0 0 {name=l39 lab=p}
 C {lab_pin.sym} 220 1200 0 0 {name=l40 lab=vdd_lo}
-T {20 fF: pulse wire to two switch gates} -40 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l41 lab=p}
-C {lab_pin.sym} 0 1530 0 0 {name=l42 lab=vss}

@@ -32,11 +32,3 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=out_p}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=on_b}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=bb_n}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-T {summing wire, p side} -40 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l17 lab=out_p}
-C {lab_pin.sym} 0 330 0 0 {name=l18 lab=vss}
-T {summing wire, n side} 160 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=l19 lab=out_n}
-C {lab_pin.sym} 200 330 0 0 {name=l20 lab=vss}

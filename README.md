@@ -93,9 +93,10 @@ source is off.
 
 ## Using it
 
-You need xschem, ngspice 45, the IHP SG13G2 PDK in `$PDK_ROOT` with its
-models compiled for ngspice, Python 3 with NumPy, GNU make and patch, and the
-`signoff` command, which is the project's sign-off.
+You need xschem, ngspice 45, KLayout with its Python, the IHP SG13G2 PDK in
+`$PDK_ROOT` with its models compiled for ngspice and its KLayout PCells,
+Python 3 with NumPy, GNU make and patch, and the `signoff` command, which is
+the project's sign-off.
 `signoff` runs the project's testbenches at the typical, slow and fast
 corners and over mismatch, and holds each figure to the specification. Its
 last line is its verdict, and only a last line of `SIGNOFF PASS` is signed
@@ -104,8 +105,10 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells and runs the tx testbench at tt through `signoff sim`, printing its figures |
-| `make check` | netlists everything, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` (`qmod.toml` and `qmod_crossed.toml`) |
+| `make` | netlists the leaf cells, draws the core and runs the tx testbench at tt through `signoff sim`, printing its figures |
+| `make layout` | draws `qmod_core` from the kit's PCells into `build/gds/` (`layout/qmod_core.py`, run by KLayout) and collects its schematic for LVS |
+| `make layout-png` | redraws `doc/qmod_core_layout.png` from the GDS (`layout/picture.py`) |
+| `make check` | netlists everything, draws the core, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` (`qmod.toml`, `qmod_core.toml` and `qmod_crossed.toml`) |
 | `make test` | the unit tests of the measurement scripts alone |
 | `make crossed` | the divider and start-up testbenches at the crossed corners (ss, ff, sf and fs at 1.08 V hot and cold, tt with each passive corner), outside CI |
 | `make pulse-mismatch` | the block mismatch run of the pulse edges at the switch gates, one device group at a time, outside CI |
@@ -119,8 +122,9 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves: `qdiv`, `pulsegen`, `qmod_core`, `qmod` |
+| `layout/` | the drawn core: `qmod_core.py` places and wires the leaf cells of `divider.py`, `front.py` and `back.py`, drawn on the primitives of `parts.py` |
 | `benches/` | ngspice testbenches: `tx`, `divider`, `startup`, and `pulse_mismatch` (outside CI) |
 | `tools/` | measurements run after each bench: tone figures and driver voltages, phase order and pulse timing, settling, and the pulse-edge mismatch run |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list, and in `sweeps/` the crossed corners run outside CI |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations (`qmod.toml` for the whole circuit with the core extracted, `qmod_core.toml` for the drawn core, `qmod_crossed.toml` for a crossed corner), the locked limits, the pending list, and in `sweeps/` the crossed corners run outside CI |
+| `doc/` | design review, design notes and the picture of the drawn core |
