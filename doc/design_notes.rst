@@ -975,6 +975,18 @@ because each gate's a and b drops run side by side for a length set by the
 order of the tracks. The schematic, without wire loads, spreads by 0.03 ps
 at ss_cold. The row stands in ``signoff/pending`` with these three attempts.
 
+Planted faults on the drawn core
+   The first CI run on the drawn core (1e900fb) did not catch the planted
+   slip in the divider, because the patch changed only ``spice/qdiv.spice``,
+   which no longer reaches the simulation once the core is extracted from
+   its layout. The patch now makes the same slip in the schematic and in the
+   layout script, and the fault rebuilds both with ``make layout``, so that
+   the LVS still matches and the extracted divider stops (order 0 at tt and
+   4.7 GHz, ``signoff sim``). The layout fault, a 30 um detour on the p90
+   wire, takes the centre spread at tt from 0.196 to 0.486 ps (``signoff
+   sim``), but signoff judges a fault only on a row that holds at every
+   corner, so it stays in ``signoff/pending`` with the row.
+
 Simulating the extracted core
    Magic writes each finger as its own device and 2109 coupling capacitors,
    so the extracted core has 406 transistors and 148 rsil segments against

@@ -23,55 +23,76 @@ trim_i, trim_q ─► trim_dac ─► bb pins        bias ─► vbn, vcm, ibias
 
 ## Results
 
-This is the second cut of every block at the transistor level. Every figure
-below comes from the schematic (no layout is drawn yet), simulated with the
-kit's models by `signoff run signoff/qmod.toml` (the run that `make check`
-makes). The tx figures come from one whole-circuit run a corner at a 2xLO of
-4.8 GHz, the mismatch rows from eight fixed-seed samples at tt, and the
-divider rows from 4.7, 4.9 and 5.1 GHz. A row that is not met stands in
-`signoff/pending` with its reason.
+This is the second cut of every block at the transistor level, with the
+core (divider, pulse generator and both switch quads) drawn in
+`layout/` and extracted. Every figure below comes from `signoff run` on
+commit 1e900fb (the run that `make check` makes), with the core simulated
+from its Magic extraction (every finger a device, wiring capacitance, no
+wire resistance) and the driver, balun, bias cell and trim DAC from their
+schematics. The tx figures come from one whole-circuit run a corner at a
+2xLO of 4.8 GHz, the mismatch rows from eight fixed-seed samples at tt, and
+the divider rows from 4.7, 4.9 and 5.1 GHz. A row that is not met stands in
+`signoff/pending` with its reason. The schematic column repeats the figures
+of the last run before the core was drawn, on the schematic with estimated
+wire loads.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Met |
-|---|---|---|---|---|---|---|
-| function_typical (SSB margin) | at least 20 dB at tt | 50.4 dB | | | | yes |
-| function (SSB margin) | at least 20 dB | 50.4 dB | 37.0 dB | 30.4 dB | 41.3 dB | yes |
-| image_rejection | at least 33 dBc | 81.6 dBc | 55.9 dBc | 35.6 dBc | 98.7 dBc | yes |
-| image_rejection_mismatch | at least 33 dBc, 8 samples | 28.7 to 58.0 dBc | | | | no |
-| image_rejection_stretch | at least 40 dBc, 8 samples | 28.7 to 58.0 dBc | | | | stretch |
-| lo_leakage | at most -30 dBc | -56.9 dBc | -49.4 dBc | -30.4 dBc | -54.0 dBc | yes |
-| lo_leakage_mismatch | at most -30 dBc, 8 samples | -38.3 dBc at worst | | | | yes |
-| counter_im3 | at most -45 dBc at tt | -50.4 dBc | | | | yes |
-| output_power | at least -6 dBm | -5.61 dBm | -8.10 dBm | -19.7 dBm | -3.06 dBm | no |
-| supply_power | at most 17 mW at tt | 19.77 mW | | | | no |
-| divider_order | 1 at 4.7, 4.9 and 5.1 GHz | 1 | 1 | 1 | 1 | yes |
-| bias_startup | at most 1000 ns | 37.6 ns | 52.7 ns | 56.1 ns | 23.8 ns | yes |
-| pulse_gap (own row) | at least 0 ps | 10.2 ps | -50.6 ps | -57.6 ps | 3.5 ps | no |
-| driver_vds_max (own row) | at most 1.5 V | 1.05 V | 0.95 V | 0.69 V | 1.29 V | yes |
-| model_agreement | at most 2 dB | | | | | not built |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Met | Schematic, worst |
+|---|---|---|---|---|---|---|---|
+| function_typical (SSB margin) | at least 20 dB at tt | 50.6 dB | | | | yes | 50.4 dB |
+| function (SSB margin) | at least 20 dB | 50.6 dB | 36.8 dB | 41.3 dB | 42.0 dB | yes | 30.4 dB |
+| image_rejection | at least 33 dBc | 65.6 dBc | 37.6 dBc | 45.2 dBc | 71.8 dBc | yes | 35.6 dBc |
+| image_rejection_mismatch | at least 33 dBc, 8 samples | 29.9 to 48.4 dBc | | | | no | 28.7 dBc |
+| image_rejection_stretch | at least 40 dBc, 8 samples | 29.9 to 48.4 dBc | | | | stretch | 28.7 dBc |
+| lo_leakage | at most -30 dBc | -55.4 dBc | -47.5 dBc | -48.9 dBc | -55.0 dBc | yes | -30.4 dBc |
+| lo_leakage_mismatch | at most -30 dBc, 8 samples | -45.7 dBc at worst | | | | yes | -38.3 dBc |
+| counter_im3 | at most -45 dBc at tt | -50.6 dBc | | | | yes | -50.4 dBc |
+| output_power | at least -6 dBm | -5.51 dBm | -8.30 dBm | -8.49 dBm | -3.06 dBm | no | -19.7 dBm |
+| supply_power | at most 17 mW at tt | 19.54 mW | | | | no | 19.77 mW |
+| divider_order | 1 at 4.7, 4.9 and 5.1 GHz | 1 | 1 | 1 | 1 | yes | 1 |
+| bias_startup | at most 1000 ns | 37.7 ns | 52.8 ns | 56.2 ns | 23.9 ns | yes | 56.1 ns |
+| pulse_gap (own row) | at least 0 ps | 8.5 ps | -47.9 ps | -44.3 ps, none at 5.1 GHz | 3.5 ps | no | -57.6 ps |
+| driver_vds_max (own row) | at most 1.5 V | 1.06 V | 0.96 V | 0.88 V | 1.29 V | yes | 1.29 V |
+| pulse_centre_spread (`qmod_core.toml`) | at most 0.35 ps at 4.8 GHz | 0.196 ps | 1.50 ps | 2.37 ps | 0.107 ps | no | |
+| model_agreement | at most 2 dB | | | | | not built | |
 
-`signoff/qmod_crossed.toml` adds one crossed corner, ss devices with bcs
-passives at 1.08 V and -20 C, where the divider once stopped. Its row
-divider_order holds there at 4.7, 4.9 and 5.1 GHz (`signoff run`,
-schematic).
+At ss_hot and 5.1 GHz the pulses are no longer four clean quarters, so the
+pulse timing there prints no gap. `signoff/qmod_crossed.toml` adds one
+crossed corner, ss devices with bcs passives at 1.08 V and -20 C, where the
+divider once stopped. Its row divider_order holds there at 4.7, 4.9 and
+5.1 GHz with the core extracted.
 
-The whole circuit modulates at every locked corner, but the pulse path is
-too slow at 1.08 V with ss models. Driven by ideal phases, its gate needs
-about 110 ps of input window to give a full-swing pulse at the switch gates
-there, against a quarter period of 98 to 106 ps. At ss_hot the pulses do not
-reach full swing, so output power falls to -19.7 dBm, and at ss_cold and
-ss_hot the pulses overlap by up to 58 ps at 5.1 GHz. The converters'
-threshold mismatch spreads image rejection below the limit in three of the
-eight samples, and the pulse path draws about 7.7 mA against the 4.1 mA
-planned, which takes supply power to 19.77 mW. `doc/design_notes.rst` gives
-each failure with its cause and the attempts made, and
-`doc/design_review.rst` the review of the plan with the test that covers
-each finding.
+`signoff/qmod_core.toml` signs off the drawn core itself: DRC with the
+kit's KLayout deck, LVS and extraction by Magic and netgen, and the spread of
+the four pulse centres at the switch gates about their ideal quarter
+spacing, with the whole circuit around the core so that the quads see the
+driver's input. The core is 108.8 by 288.3 um and carries about 1450 fF of
+wiring. Drawing it showed three faults that the schematic hid: coupling
+between neighbouring phase tracks, which took image rejection at tt to
+35 dBc until the tracks were shielded and given equal spans, wiring on the
+converters' decision nodes, which stopped the pulses at ss_hot until the
+decision ties were moved beside the converters, and wiring on the divider,
+which stopped it at ss_hot and 5.1 GHz until the latches were given 17%
+more current on 15% lower loads. The centre spread still misses at ss,
+where the Q pair's falling edges are skewed by unequal coupling between the
+phase wires.
+
+![qmod_core layout](doc/qmod_core_layout.png)
+
+The pulse path is slow at 1.08 V with ss models. At ss_cold and ss_hot the
+pulses overlap at 4.9 and 5.1 GHz, and output power falls to about
+-8.5 dBm. The converters' threshold mismatch spreads image rejection below
+the limit in one of the eight samples, and the pulse path draws about 7.7 mA
+against the 4.1 mA planned, which takes supply power to 19.54 mW.
+`doc/design_notes.rst` gives each failure with its cause and the attempts
+made, and `doc/design_review.rst` the review of the plan with the test that
+covers each finding.
 
 One whole-circuit tx run (63.3 ns, trapezoidal integration at a 4 ps
-maximum step, 148 transistor instances) took 1.3 CPU minutes at tt on an
-otherwise idle machine (`signoff sim`). The same run with gear at a 1 ps
-step took 7.1 CPU minutes on the design before the driver's line buffer,
-against 2.3 for the trapezoidal run beside it. The CI time of each landing is recorded in `doc/design_notes.rst` (Run times).
+maximum step, KLU) with the core extracted (406 transistors, one for each finger,
+and 2109 wiring capacitors) took about 3.7 minutes at tt (`signoff sim`,
+single-threaded, timed by the clock with four other runs on eight cores),
+against 1.3 CPU minutes on the schematic. The CI time of each landing is
+recorded in `doc/design_notes.rst` (Run times).
 
 ## Ports
 
