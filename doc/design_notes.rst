@@ -896,7 +896,8 @@ Floorplan
    clocks face ``lo_buf``), the clock channel and ``lo_buf`` (also turned
    over). Signals run on Metal3 tracks in the channels and Metal4 drops to
    the cells' Metal3 ports. Each row's Metal2 rails reach a vss and a vdd_lo
-   trunk of Metal4 on each side. The core is 108.8 by 288.3 um (31,400 um2).
+   trunk of Metal4 on each side. The core is 108.8 by 288.3 um (31,363 um2
+   in the CI run of 9276ad1).
 
 Matching in the cells
    Every differential pair of the latches, ``lo_buf`` and ``cml_buf`` is
@@ -925,7 +926,9 @@ switch_quad         150.9        34.6
 
 The wiring of a cell includes the coupling to the floating bodies of its
 rsil resistors, which Magic writes as separate nets. The whole core, with
-the channels, shields and trunks, carries about 1450 fF of wiring.
+the channels, shields and trunks, carries 1426 fF of wiring (CI run of
+9276ad1). ``make layout`` also writes each leaf cell to its own GDS in
+``build/gds/``, from which the table above was extracted.
 
 What the extraction found
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -965,8 +968,9 @@ where named, by the tx testbench of ``signoff/qmod.toml`` at tt.
    against 2.32 ps), because the continued drops run beside the drops of
    other phases, and it was taken out there.
 
-The row pulse_centre_spread holds at tt (0.196 ps) but not at ss, where the
-pulses are slower (ss_cold 1.50 ps, ss_hot 2.37 ps, final layout). At ss the
+The row pulse_centre_spread holds at tt (0.196 ps) and ff_cold (0.107 ps)
+but not at ss, where the pulses are slower (ss_cold 1.50 ps, ss_hot
+2.37 ps, CI run of 9276ad1). At ss the
 rises of the four pulses agree within 0.6 ps, while p0 ends early and p180
 ends late, so phase_qb falls early and phase_q late. The four phase nets
 carry equal totals within 0.5 fF, but their mutual coupling is not equal
@@ -1027,6 +1031,20 @@ Divider mend and driver line buffer: CI
    crossed-corner file, took 8.1 minutes (47.4 CPU minutes) in a fresh clone
    in /tmp with an empty HOME, ended with exit 0, and printed the same
    figures.
+
+Drawn core: CI
+   ``.ci/run`` on a fresh clone of 9276ad1, with an empty HOME and the
+   shared folder beside it, took 28.3 minutes on eight cores (145.1 CPU
+   minutes, user and system time of the shell) and ended with exit 0:
+   SIGNOFF OPEN for ``qmod.toml`` with both planted faults caught, SIGNOFF
+   OPEN for ``qmod_core.toml`` (DRC, LVS and extraction passed, the centre
+   row and its fault open) and SIGNOFF PASS for ``qmod_crossed.toml``. Of
+   the 28.3 minutes, ``qmod.toml`` took about 18.5 (9.7 for the rows and
+   8.6 for the faults, each fault rerunning its row at every corner),
+   ``qmod_core.toml`` about 7 and ``qmod_crossed.toml`` about 3. On two cores that is an estimated 75 to 80 minutes, which was
+   not run. A first run on 1e900fb stopped after ``qmod.toml`` with the
+   divider fault uncaught (see Drawn core), after 23.2 minutes and 136.6 CPU
+   minutes, and printed the same figures.
 
 Second cut: simulator settings
    The second cut had 143 transistor instances (164 devices counting

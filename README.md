@@ -25,8 +25,8 @@ trim_i, trim_q ─► trim_dac ─► bb pins        bias ─► vbn, vcm, ibias
 
 This is the second cut of every block at the transistor level, with the
 core (divider, pulse generator and both switch quads) drawn in
-`layout/` and extracted. Every figure below comes from `signoff run` on
-commit 1e900fb (the run that `make check` makes), with the core simulated
+`layout/` and extracted. Every figure below comes from `signoff run` in the
+CI run of commit 9276ad1 (the run that `make check` makes), with the core simulated
 from its Magic extraction (every finger a device, wiring capacitance, no
 wire resistance) and the driver, balun, bias cell and trim DAC from their
 schematics. The tx figures come from one whole-circuit run a corner at a
@@ -65,8 +65,8 @@ divider once stopped. Its row divider_order holds there at 4.7, 4.9 and
 kit's KLayout deck, LVS and extraction by Magic and netgen, and the spread of
 the four pulse centres at the switch gates about their ideal quarter
 spacing, with the whole circuit around the core so that the quads see the
-driver's input. The core is 108.8 by 288.3 um and carries about 1450 fF of
-wiring. Drawing it showed three faults that the schematic hid: coupling
+driver's input. The core is 108.8 by 288.3 um (31,363 um2) and carries
+1426 fF of wiring capacitance (the figures of that run's LVS and extraction). Drawing it showed three faults that the schematic hid: coupling
 between neighbouring phase tracks, which took image rejection at tt to
 35 dBc until the tracks were shielded and given equal spans, wiring on the
 converters' decision nodes, which stopped the pulses at ss_hot until the
