@@ -885,6 +885,15 @@ are drawn by ``layout/divider.py``, ``layout/front.py`` and
 .. image:: qmod_core_layout.png
    :width: 40%
 
+Sign-off of the drawn core
+   ``signoff/qmod.toml`` lists the whole core as one cell with its layout,
+   so that the wiring between the leaf cells (the channels, shields and
+   pulse wires) is extracted together with them and every deck that holds
+   the core simulates it flat from its extraction. The leaf cells stay
+   listed as schematics only for the start-up testbench, which holds qdiv
+   alone as the load of the bias cell. ``signoff/qmod_core.toml`` checks the
+   same layout (DRC, LVS, extraction) and holds the pulse-centre row.
+
 Floorplan
    The I path stands left of the vertical axis and the Q path right, each a
    mirror image of the other. From the bottom up: the summing tracks, the two
