@@ -115,6 +115,32 @@ def resistor_pair(block, centre, gap, w, length, segments, y):
     return heads
 
 
+def pair_row(block, units):
+    """Gates, drains and sources of one ABBA pair row, A driving q_n and B
+    q_p. Returns the heights of the q_n, source and q_p lines and of the A
+    and B gate lines."""
+    y = units[0].y1
+    # q_n low and q_p high in both pair rows, which balances their extracted loads
+    q_n, source, q_p = y + 0.7, y + 2.0, y + 3.3
+    strap = units[0].y2 + 0.40
+    gate_a, gate_b = strap + 0.7, strap + 1.4
+    for unit in units:
+        block.gate_bar(unit.gates, 0.2, unit.y2, above=True)
+        if unit.kind == "dummy":
+            tie_dummy(block, unit, strap)
+            continue
+        for x in unit.even():
+            via12(block, x, source)
+        for x in unit.odd():
+            via12(block, x, q_n if unit.kind == "A" else q_p)
+        target = gate_a if unit.kind == "A" else gate_b
+        block.wire("Metal1", [(unit.centre, strap), (unit.centre, target)], width=0.21)
+        via12(block, unit.centre, target)
+    for line in (q_n, q_p, gate_a, gate_b):
+        block.wire("Metal2", [(units[1].x1, line), (units[4].x2, line)])
+    return q_n, source, q_p, gate_a, gate_b
+
+
 def draw_cml_latch(layout):
     b = Block(layout, "cml_latch")
     width, height = 16.6, 42.6
@@ -232,48 +258,12 @@ def draw_cml_latch(layout):
         b.wire("Metal1", [(edge, hold_y), (outer, hold_y)], width=0.3)
 
     # cross row: A is M5 (gate q_p, drain q_n), B is M6 (gate q_n, drain q_p)
-    y = cross[0].y1
-    # q_n low and q_p high in both pair rows, which balances their extracted loads
-    cross_q_n, cross_hold, cross_q_p = y + 0.7, y + 2.0, y + 3.3
-    strap = cross[0].y2 + 0.40
-    gate_p, gate_n = strap + 0.7, strap + 1.4
-    for unit in cross:
-        b.gate_bar(unit.gates, 0.2, unit.y2, above=True)
-        if unit.kind == "dummy":
-            tie_dummy(b, unit, strap)
-            continue
-        for x in unit.even():
-            via12(b, x, cross_hold)
-        drain = cross_q_n if unit.kind == "A" else cross_q_p
-        for x in unit.odd():
-            via12(b, x, drain)
-        target = gate_p if unit.kind == "A" else gate_n
-        b.wire("Metal1", [(unit.centre, strap), (unit.centre, target)], width=0.21)
-        via12(b, unit.centre, target)
-    for y in (cross_hold, cross_q_n, cross_q_p, gate_p, gate_n):
-        b.wire("Metal2", [(cross[1].x1, y), (cross[4].x2, y)])
+    cross_q_n, cross_hold, cross_q_p, gate_p, gate_n = pair_row(b, cross)
+    b.wire("Metal2", [(cross[1].x1, cross_hold), (cross[4].x2, cross_hold)])
 
     # track row: A is M3 (gate d_p, drain q_n), B is M4 (gate d_n, drain q_p)
-    y = track[0].y1
-    track_q_n, track_source, track_q_p = y + 0.7, y + 2.0, y + 3.3
-    strap = track[0].y2 + 0.40
-    d_p_y, d_n_y = strap + 0.7, strap + 1.4
-    for unit in track:
-        b.gate_bar(unit.gates, 0.2, unit.y2, above=True)
-        if unit.kind == "dummy":
-            tie_dummy(b, unit, strap)
-            continue
-        for x in unit.even():
-            via12(b, x, track_source)
-        drain = track_q_n if unit.kind == "A" else track_q_p
-        for x in unit.odd():
-            via12(b, x, drain)
-        target = d_p_y if unit.kind == "A" else d_n_y
-        b.wire("Metal1", [(unit.centre, strap), (unit.centre, target)], width=0.21)
-        via12(b, unit.centre, target)
+    track_q_n, track_source, track_q_p, d_p_y, d_n_y = pair_row(b, track)
     b.wire("Metal2", [(c0, track_source), (c4, track_source)])
-    for y in (track_q_n, track_q_p, d_p_y, d_n_y):
-        b.wire("Metal2", [(track[1].x1, y), (track[4].x2, y)])
 
     # dummies of both pair rows to the substrate strips
     for units in (cross, track):

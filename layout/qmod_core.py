@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
 
-from parts import METALS, Block  # noqa: E402
+from parts import LAYERS, METALS, Block  # noqa: E402
 from divider import draw_cml_latch, draw_lo_buf  # noqa: E402
 from front import draw_cml2cmos, draw_cml_buf, draw_trip_ref  # noqa: E402
 from back import draw_cross_couple, draw_cross_couple_weak, draw_pulse_and, draw_switch_quad  # noqa: E402
@@ -29,9 +29,7 @@ def cell_pins(layout, cell):
     """Labelled ports of a drawn cell: name to (x, y, metal) in its own um."""
     found = {}
     for metal in METALS:
-        number, _ = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-                     "Metal4": (50, 0), "Metal5": (67, 0)}[metal]
-        index = layout.find_layer(number, 25)
+        index = layout.find_layer(LAYERS[metal][0], 25)
         if index is None:
             continue
         for shape in cell.shapes(index).each():
@@ -47,7 +45,7 @@ class Placed:
     def __init__(self, top, cell, pins, x, y, flip_x=False, flip_y=False):
         width, height = cell.dbbox().width(), cell.dbbox().height()
         self.width, self.height = width, height
-        self.flip_x, self.flip_y = flip_x, flip_y
+        self.flip_y = flip_y
         # mirror about the cell's own axes, keeping its lower left at x, y
         if flip_x and flip_y:
             trans = pya.DTrans(2, False, pya.DVector(x + width, y + height))
@@ -58,7 +56,6 @@ class Placed:
         else:
             trans = pya.DTrans(0, False, pya.DVector(x, y))
         top.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        self.trans = trans
         self.x, self.y = x, y
         self.pins = {}
         for name, (px, py, metal) in pins.items():
@@ -200,7 +197,8 @@ class Core:
                 raise ValueError(f"no room to continue the drops of the track at {track_y:.2f}")
 
     def channel(self, y, slots, pitch=TRACK_PITCH):
-        """Track heights of a routing channel above y, and the next row's y.
+        """Track heights of a routing channel above y, the span from its
+        first to its last slot, and the next row's y.
         A slot named shield becomes a Metal3 line on vss across the core, so
         that every signal track sees the same neighbours and no Miller
         coupling from a switching one."""
@@ -208,10 +206,9 @@ class Core:
         for index, slot in enumerate(slots):
             track_y = y + CHANNEL_MARGIN + pitch * index
             (self.shields if slot == "shield" else tracks).append(track_y)
-        self.span = (y + CHANNEL_MARGIN, track_y)
-        return tracks, track_y + CHANNEL_MARGIN + 0.5
+        return tracks, (y + CHANNEL_MARGIN, track_y), track_y + CHANNEL_MARGIN + 0.5
 
-    def pair(self, name, x_inner, y, gap=0.0, flip_y=False):
+    def pair(self, name, x_inner, y, flip_y=False):
         """A cell on the left of the axis and its mirror image on the right."""
         width, _ = self.size(name)
         left = self.place(name, -x_inner - width, y, flip_y=flip_y)
@@ -229,8 +226,7 @@ class Core:
         self.left = -(self.converters_edge + CELL_GAP + self.size("cross_couple")[0]) - 1.0
 
         # Summing channel, then the quads side by side
-        sum_tracks, y = self.channel(0.0, ["shield", "sum_p", "shield", "sum_n", "shield"])
-        sum_span = self.span
+        sum_tracks, sum_span, y = self.channel(0.0, ["shield", "sum_p", "shield", "sum_n", "shield"])
         quad_i, quad_q = self.pair("switch_quad", half_gap, y)
         self.row(y, [quad_i, quad_q])
         quad_width, quad_height = self.size("switch_quad")
@@ -267,10 +263,9 @@ class Core:
         # Converters in one row, the I pair left and the Q pair right
         conv_width, conv_height = self.size("cml2cmos")
         y_phase = y_gates + gate_height
-        phase_tracks, y_conv = self.channel(y_phase, [
+        phase_tracks, phase_span, y_conv = self.channel(y_phase, [
             "shield", "phase_i", "shield", "phase_ib", "shield", "phase_q", "shield",
             "phase_qb", "shield"])
-        phase_span = self.span
 
         # The decision nodes are the slowest in the path, so each pair of
         # converters faces its decision ports across its weak tie
@@ -301,9 +296,8 @@ class Core:
         buf_width, buf_height = self.size("cml_buf")
         ref_width, ref_height = self.size("trip_ref")
         y_bias = y_conv + conv_height
-        bias_tracks, y_buf = self.channel(y_bias, [
+        bias_tracks, bias_span, y_buf = self.channel(y_bias, [
             "bias_n", "bias_p", "shield", "buf", "shield", "buf_b", "shield", "vbn"])
-        bias_span = self.span
         trip = self.place("trip_ref", -ref_width / 2, y_buf)
         buf_i, buf_q = self.pair("cml_buf", ref_width / 2 + CELL_GAP, y_buf)
         self.row(y_buf, [buf_i, trip, buf_q])
@@ -343,9 +337,8 @@ class Core:
 
         # Latches turned over, so data faces the buffers and clocks face lo_buf
         y_data = y_top3
-        data_tracks, y_latch = self.channel(y_data, [
+        data_tracks, data_span, y_latch = self.channel(y_data, [
             "shield", "i_p", "shield", "i_n", "shield", "q_p", "shield", "q_n", "shield"], pitch=2.0)
-        data_span = self.span
         master, slave = self.pair("cml_latch", half_gap, y_latch, flip_y=True)
         _, latch_height = self.size("cml_latch")
         self.row(y_latch, [master, slave])
@@ -359,9 +352,8 @@ class Core:
         # lo_buf on top, turned over so its outputs face the latches
         buf_width, buf_height = self.size("lo_buf")
         y_clock = y_latch + latch_height
-        clock_tracks, y_lo = self.channel(y_clock, [
+        clock_tracks, clock_span, y_lo = self.channel(y_clock, [
             "shield", "clk_p", "shield", "clk_n", "shield", "vbn"], pitch=2.0)
-        clock_span = self.span
         lo = self.place("lo_buf", -buf_width / 2, y_lo, flip_y=True)
         self.row(y_lo, [lo])
         self.matched([(clock_tracks[0], [lo.pin("out_p"), master.pin("clk_p"), slave.pin("clk_n")]),

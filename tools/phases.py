@@ -178,5 +178,6 @@ def main(argv=None):
     except WaveError as error:
         print(f"pulse centres: {error}", file=sys.stderr)
 
+
 if __name__ == "__main__":
     main()
