@@ -939,6 +939,31 @@ the channels, shields and trunks, carries 1426 fF of wiring (CI run of
 9276ad1). ``make layout`` also writes each leaf cell to its own GDS in
 ``build/gds/``, from which the table above was extracted.
 
+Faults met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each of these was found by the kit's DRC deck or by the LVS of ``signoff
+extract`` on the whole core, and mended in ``layout/qmod_core.py``.
+
+* vdd_lo and vss shorted: the riser that joins a shorter cell's top rail to
+  its row's was drawn from the bottom rail of the cells turned over. The
+  riser now always starts at the cell's top rail.
+* Four nets merged in pairs: the drops of a converter's output and of a tie's
+  input, coming from opposite sides of the phase channel, overlapped 0.1 to
+  0.2 um apart. The script now refuses any vertical Metal4 run within
+  0.51 um of another net's over overlapping heights, and the ties moved out.
+* NBL.b, Act.b and pSD.b between abutting pulse gates and converters, whose
+  taps end within 0.1 um of the cell edge: the cells now stand 1.6 um apart,
+  and each pulse wire takes the same 0.8 um jog to its quad.
+* V3.a where two drops of one net landed 0.19 um apart, and V3.b where a
+  via was added beside the Via3 that ``lo_buf``'s input pads already have:
+  close drops of one net now share one via, and the input pads are joined
+  on Metal4 without one.
+* M4.b notch where such a shared via met a 0.3 um jog: the jog is as tall as
+  the via pad.
+* M1.b in the latch tail after its fifth finger made the fingers shorter:
+  a vss strap had stayed at the old finger end.
+
 What the extraction found
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1054,6 +1079,11 @@ Drawn core: CI
    not run. A first run on 1e900fb stopped after ``qmod.toml`` with the
    divider fault uncaught (see Drawn core), after 23.2 minutes and 136.6 CPU
    minutes, and printed the same figures.
+   After a review that merged the two latch pair rows into one helper and
+   left the core's GDS unchanged (an XOR of every layer is empty), ``.ci/run``
+   was run again on a fresh clone of 10c3d77 the same way. It took 28.6
+   minutes (150.5 CPU minutes), ended with exit 0 and printed the same
+   figures in all three configurations.
 
 Second cut: simulator settings
    The second cut had 143 transistor instances (164 devices counting

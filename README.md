@@ -26,7 +26,8 @@ trim_i, trim_q ─► trim_dac ─► bb pins        bias ─► vbn, vcm, ibias
 This is the second cut of every block at the transistor level, with the
 core (divider, pulse generator and both switch quads) drawn in
 `layout/` and extracted. Every figure below comes from `signoff run` in the
-CI run of commit 9276ad1 (the run that `make check` makes), with the core simulated
+CI run of commit 9276ad1 (the run that `make check` makes, repeated with the
+same figures on 10c3d77), with the core simulated
 from its Magic extraction (every finger a device, wiring capacitance, no
 wire resistance) and the driver, balun, bias cell and trim DAC from their
 schematics. The tx figures come from one whole-circuit run a corner at a
