@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORE_CELLS := lo_buf cml_latch cml_buf trip_ref cml2cmos cross_couple cross_couple_weak pulse_and switch_quad
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout
 
-.PHONY: all netlist layout layout-png tx check test signoff crossed pulse-mismatch clean
+.PHONY: all netlist layout layout-png plots model tx check test signoff crossed pulse-mismatch mismatch clean
 .DELETE_ON_ERROR:
 
 all: tx
@@ -43,24 +43,42 @@ $(BUILD)/netlist/qmod_core.spice: $(CORE_CELLS:%=$(BUILD)/netlist/%.spice) spice
 layout-png: $(BUILD)/gds/qmod_core.gds
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd out=doc/qmod_core_layout.png
 
-tx: netlist layout
+# Build the real-number model with Verilator
+model: $(BUILD)/model/qmod_model
+
+$(BUILD)/model/qmod_model: model/qmod.sv model/qmod_tb.sv
+	@mkdir -p $(@D)
+	verilator --binary -j $(JOBS) --top-module qmod_tb --Mdir $(BUILD)/model/obj \
+	  -o $(abspath $@) $^ >$(BUILD)/model/verilator.log 2>&1 || { cat $(BUILD)/model/verilator.log; exit 1; }
+
+# Datasheet plots from the tx runs of the last signoff run, outside CI
+RUNS ?= $(BUILD)/signoff/qmod/spec/tx
+plots: model
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plots.py --runs $(RUNS) --out doc
+
+tx: netlist layout model
 	signoff sim signoff/qmod.toml tx --corner tt --samples 0
 
-test:
+test: model
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist layout
+signoff: netlist layout model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: netlist layout test signoff
+check: netlist layout model test signoff
 
 # Block mismatch of the pulse edges, outside CI
 pulse-mismatch: netlist
 	$(PYTHON) tools/pulse_mismatch.py --jobs $(JOBS)
+
+# Model figures over 100 mismatch samples at tt, outside CI
+mismatch: netlist layout model
+	signoff sim signoff/sweeps/mismatch.toml tx -j $(JOBS) --out $(BUILD)/mismatch
 
 # Crossed corners of the short benches, outside CI
 crossed: netlist layout

@@ -39,14 +39,14 @@ ikick 0 xdut.xcore.i_p pulse(0 100u 10p 10p 10p 100p)
 .ic v(xdut.sum_p)={bbcm} v(xdut.sum_n)={bbcm}
 
 * KLU solves the extracted core 2.5 times faster, with the same waveforms
-.options method=gear reltol=1e-4 klu
+.options method=trap reltol=1e-4 klu
 .control
 set num_threads=1
 save v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n)
 + v(xdut.xcore.p0) v(xdut.xcore.p90) v(xdut.xcore.p180) v(xdut.xcore.p270)
 
 * Lock by 5 ns, then at least 17 LO cycles at 4.7 GHz
-tran 1p 14n 0 1p
+tran 1p 14n 0 2p
 let i_p = v(xdut.xcore.i_p)
 let i_n = v(xdut.xcore.i_n)
 let q_p = v(xdut.xcore.q_p)

@@ -23,7 +23,7 @@ vbb bb_cm 0 0.3
 
 * Probe one trim unit on vbp_trim
 vtrim_unit bb_cm trim_unit 0
-xtrim_unit trim_unit vbp_trim vdd_lo vdd_lo sg13_lv_pmos w=1u l=2u
+xtrim_unit trim_unit vbp_trim vdd_lo vdd_lo sg13_lv_pmos w=1.15u l=2u
 
 * Divider on vbn and vcm, LO off
 * Its own supply branch measures the tail currents that vbn sets.

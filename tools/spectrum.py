@@ -93,6 +93,18 @@ def largest_vds(time, stacks, start, stop):
     return worst
 
 
+def tx_figures(path, start=None):
+    """Tone figures and the driver's largest voltage from a tx record."""
+    names = ["v(rf_out)", "v(vdd_lo)", "i(vlo)", "v(vdd_rf)", "i(vrf)"] + DRIVER_NODES
+    time, waves = load(path, names)
+    rf_out, vdd_lo, i_lo, vdd_rf, i_rf, drain_p, drain_n, mid_p, mid_n = waves
+    start = start if start is not None else time[0]
+    result = figures(time, rf_out, [(vdd_lo, i_lo), (vdd_rf, i_rf)], start)
+    stop = start + 1.0 / BASEBAND_HZ
+    result["driver_vds_max_v"] = largest_vds(time, [(drain_p, mid_p), (drain_n, mid_n)], start, stop)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", default="tx.dat")
@@ -100,13 +112,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        names = ["v(rf_out)", "v(vdd_lo)", "i(vlo)", "v(vdd_rf)", "i(vrf)"] + DRIVER_NODES
-        time, waves = load(run_file(arguments.file), names)
-        rf_out, vdd_lo, i_lo, vdd_rf, i_rf, drain_p, drain_n, mid_p, mid_n = waves
-        start = arguments.start if arguments.start is not None else time[0]
-        result = figures(time, rf_out, [(vdd_lo, i_lo), (vdd_rf, i_rf)], start)
-        stop = start + 1.0 / BASEBAND_HZ
-        result["driver_vds_max_v"] = largest_vds(time, [(drain_p, mid_p), (drain_n, mid_n)], start, stop)
+        result = tx_figures(run_file(arguments.file), arguments.start)
     except WaveError as error:
         fail(str(error))
 

@@ -46,12 +46,12 @@ C {lab_pin.sym} 1620 170 0 0 {name=l13 lab=vdd_lo}
 C {lab_pin.sym} 1580 200 0 0 {name=l14 lab=trim_i0}
 C {lab_pin.sym} 1620 230 0 0 {name=l15 lab=gate_i0}
 C {lab_pin.sym} 1620 200 0 0 {name=l16 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MUI0 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MUI0 l=2u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l17 lab=vdd_lo}
 C {lab_pin.sym} 1980 200 0 0 {name=l18 lab=gate_i0}
 C {lab_pin.sym} 2020 230 0 0 {name=l19 lab=sum_i}
 C {lab_pin.sym} 2020 200 0 0 {name=l20 lab=vdd_lo}
-T {W 1u L 2u: unit of vbp_trim, 2.8 uA; L 2u also keeps it tight when off} 2040 130 0 0 0.2 0.2 {}
+T {W 1.15u L 2u: unit of vbp_trim, 3.2 uA, so that full scale reaches -30 dBc at ss_hot; L 2u also keeps it tight when off} 2040 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MGI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 0 {name=l21 lab=gate_i1}
 C {lab_pin.sym} 2380 200 0 0 {name=l22 lab=trim_i1}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 2820 170 0 0 {name=l25 lab=vdd_lo}
 C {lab_pin.sym} 2780 200 0 0 {name=l26 lab=trim_i1}
 C {lab_pin.sym} 2820 230 0 0 {name=l27 lab=gate_i1}
 C {lab_pin.sym} 2820 200 0 0 {name=l28 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MUI1 l=2u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MUI1 l=2u w=1.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l29 lab=vdd_lo}
 C {lab_pin.sym} -20 500 0 0 {name=l30 lab=gate_i1}
 C {lab_pin.sym} 20 530 0 0 {name=l31 lab=sum_i}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 820 470 0 0 {name=l37 lab=vdd_lo}
 C {lab_pin.sym} 780 500 0 0 {name=l38 lab=trim_i2}
 C {lab_pin.sym} 820 530 0 0 {name=l39 lab=gate_i2}
 C {lab_pin.sym} 820 500 0 0 {name=l40 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MUI2 l=2u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MUI2 l=2u w=1.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l41 lab=vdd_lo}
 C {lab_pin.sym} 1180 500 0 0 {name=l42 lab=gate_i2}
 C {lab_pin.sym} 1220 530 0 0 {name=l43 lab=sum_i}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 2020 470 0 0 {name=l49 lab=vdd_lo}
 C {lab_pin.sym} 1980 500 0 0 {name=l50 lab=trim_i3}
 C {lab_pin.sym} 2020 530 0 0 {name=l51 lab=gate_i3}
 C {lab_pin.sym} 2020 500 0 0 {name=l52 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MUI3 l=2u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MUI3 l=2u w=1.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 0 {name=l53 lab=vdd_lo}
 C {lab_pin.sym} 2380 500 0 0 {name=l54 lab=gate_i3}
 C {lab_pin.sym} 2420 530 0 0 {name=l55 lab=sum_i}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l61 lab=vdd_lo}
 C {lab_pin.sym} -20 800 0 0 {name=l62 lab=trim_i4}
 C {lab_pin.sym} 20 830 0 0 {name=l63 lab=gate_i4}
 C {lab_pin.sym} 20 800 0 0 {name=l64 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MUI4 l=2u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MUI4 l=2u w=1.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l65 lab=vdd_lo}
 C {lab_pin.sym} 380 800 0 0 {name=l66 lab=gate_i4}
 C {lab_pin.sym} 420 830 0 0 {name=l67 lab=sum_i}
@@ -151,12 +151,12 @@ C {lab_pin.sym} 20 1070 0 0 {name=l89 lab=vdd_lo}
 C {lab_pin.sym} -20 1100 0 0 {name=l90 lab=trim_q0}
 C {lab_pin.sym} 20 1130 0 0 {name=l91 lab=gate_q0}
 C {lab_pin.sym} 20 1100 0 0 {name=l92 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=MUQ0 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=MUQ0 l=2u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 0 {name=l93 lab=vdd_lo}
 C {lab_pin.sym} 380 1100 0 0 {name=l94 lab=gate_q0}
 C {lab_pin.sym} 420 1130 0 0 {name=l95 lab=sum_q}
 C {lab_pin.sym} 420 1100 0 0 {name=l96 lab=vdd_lo}
-T {W 1u L 2u: unit of vbp_trim, 2.8 uA; L 2u also keeps it tight when off} 440 1030 0 0 0.2 0.2 {}
+T {W 1.15u L 2u: unit of vbp_trim, 3.2 uA, so that full scale reaches -30 dBc at ss_hot; L 2u also keeps it tight when off} 440 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MGQ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1070 0 0 {name=l97 lab=gate_q1}
 C {lab_pin.sym} 780 1100 0 0 {name=l98 lab=trim_q1}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1220 1070 0 0 {name=l101 lab=vdd_lo}
 C {lab_pin.sym} 1180 1100 0 0 {name=l102 lab=trim_q1}
 C {lab_pin.sym} 1220 1130 0 0 {name=l103 lab=gate_q1}
 C {lab_pin.sym} 1220 1100 0 0 {name=l104 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=MUQ1 l=2u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=MUQ1 l=2u w=1.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1070 0 0 {name=l105 lab=vdd_lo}
 C {lab_pin.sym} 1580 1100 0 0 {name=l106 lab=gate_q1}
 C {lab_pin.sym} 1620 1130 0 0 {name=l107 lab=sum_q}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 2420 1070 0 0 {name=l113 lab=vdd_lo}
 C {lab_pin.sym} 2380 1100 0 0 {name=l114 lab=trim_q2}
 C {lab_pin.sym} 2420 1130 0 0 {name=l115 lab=gate_q2}
 C {lab_pin.sym} 2420 1100 0 0 {name=l116 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1100 0 0 {name=MUQ2 l=2u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1100 0 0 {name=MUQ2 l=2u w=1.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1070 0 0 {name=l117 lab=vdd_lo}
 C {lab_pin.sym} 2780 1100 0 0 {name=l118 lab=gate_q2}
 C {lab_pin.sym} 2820 1130 0 0 {name=l119 lab=sum_q}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 420 1370 0 0 {name=l125 lab=vdd_lo}
 C {lab_pin.sym} 380 1400 0 0 {name=l126 lab=trim_q3}
 C {lab_pin.sym} 420 1430 0 0 {name=l127 lab=gate_q3}
 C {lab_pin.sym} 420 1400 0 0 {name=l128 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=MUQ3 l=2u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=MUQ3 l=2u w=1.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 0 {name=l129 lab=vdd_lo}
 C {lab_pin.sym} 780 1400 0 0 {name=l130 lab=gate_q3}
 C {lab_pin.sym} 820 1430 0 0 {name=l131 lab=sum_q}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 1620 1370 0 0 {name=l137 lab=vdd_lo}
 C {lab_pin.sym} 1580 1400 0 0 {name=l138 lab=trim_q4}
 C {lab_pin.sym} 1620 1430 0 0 {name=l139 lab=gate_q4}
 C {lab_pin.sym} 1620 1400 0 0 {name=l140 lab=vdd_lo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=MUQ4 l=2u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=MUQ4 l=2u w=1.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1370 0 0 {name=l141 lab=vdd_lo}
 C {lab_pin.sym} 1980 1400 0 0 {name=l142 lab=gate_q4}
 C {lab_pin.sym} 2020 1430 0 0 {name=l143 lab=sum_q}
