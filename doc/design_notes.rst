@@ -1037,6 +1037,114 @@ Simulating the extracted core
    within 0.01 ps at tt in half the time, but the divider deck keeps gear at
    1 ps, which has held at every corner so far.
 
+Model
+-----
+
+The real-number model (``model/qmod.sv``, built by Verilator with ``make
+model``) takes its parameters from a parameter run that the tx testbench
+makes in the same ngspice session, before its two-tone run, at the same
+corner and mismatch sample. The parameter run holds the baseband at its
+common mode to 10.5 ns, then steps the DC baseband through I up, Q up, Q
+down and I down, eight LO periods a level, at sqrt(3)/2 of the tone's peak.
+``tools/model_params.py`` reads from it the divider crossings and the four
+pulse edges at half swing at the end of the common level, and the LO
+phasors of the summing node and of rf_out at the end of each level, less
+the common level's (so that LO leakage does not enter the gains). An AC
+analysis from the summing node to rf_out gives the tank's shape. The model
+runs four pulses of the measured edges, the two quads' gains and delays that
+the edges do not explain, each path's factor through the driver, and a
+bandpass fitted to the tank. Nothing of the two-tone run reaches it.
+
+Model against the transistors
+   The row model_agreement compares the model's image rejection at the tx
+   conditions with the two-tone run's. Three ways of reading the path gains
+   were tried on the same records (the tx testbench at every corner and the
+   eight samples, ``signoff sim`` on the working tree before 57f607c,
+   extracted core). The table gives image rejection in dBc:
+
+   ============  ==========  ==========  ==========  ==========
+   case          transistor  summing     summing     rf_out
+                 two-tone    node        node, lag   (kept)
+   ============  ==========  ==========  ==========  ==========
+   tt            65.46       69.69       66.29       66.43
+   ss_cold       37.63       37.70       37.49       37.53
+   ss_hot        45.18       44.96       44.37       44.07
+   ff_cold       71.92       69.64       66.19       70.41
+   sample 1      42.31       38.09       37.94       42.70
+   sample 2      36.79       39.18       39.13       36.51
+   sample 3      38.53       40.95       40.84       38.57
+   sample 4      41.65       38.97       39.09       41.91
+   sample 5      38.33       36.98       36.90       38.44
+   sample 6      48.43       43.38       43.62       49.01
+   sample 7      29.92       31.86       31.88       29.88
+   sample 8      33.44       33.49       33.53       33.52
+   worst error               5.05        5.73        1.51
+   ============  ==========  ==========  ==========  ==========
+
+   #. Gains at the summing node, with the tank's slope from the AC
+      analysis. The corners agreed within 2.3 dB but for tt (4.23 dB), while
+      the samples missed by up to 5.05 dB. The first version, with levels of
+      2.5 ns, also read a phase error that was still settling: the last
+      five periods of a level gave 53 to 70 dBc, so the levels were
+      lengthened to eight periods and ordered I, Q, Q, I so that a slow
+      drift reaches both paths alike.
+   #. The same with each path's settling after its own step taken as a lag
+      (the first moment of the per-period phasors, leaving out the first
+      period, which depends on where the step falls among the pulses). It
+      mended tt (0.83 dB) but moved ff_cold to 5.73 dB and left the
+      samples.
+   #. Gains read at rf_out. The samples' error is made in the driver and
+      tank: the gains at the cascode sources agree with the summing node,
+      while those at the drains and rf_out follow the transistors (sample 1:
+      38.6 dBc at the cascode sources, 42.4 at the drains, 42.3 in the
+      two-tone run). A sample with 49 mV between its drains treats I and Q
+      differently in the tank, so the model carries that as a factor on
+      each path, the driver's share. A staircase around the circle (eight
+      angles at the tone's peak), which would catch a compression that
+      depends on I and Q together, read within 0.06 dB of the single-path
+      levels at samples 1 and 2 (and 0.9 dB higher at ss_cold, where the
+      two-tone run agrees with the single-path levels), so no such term is
+      modelled. rf_out rings down
+      through the balun for several periods, so each level's phasor is the
+      last period's plus the geometric remainder of the last three periods'
+      changes. Worst error 1.51 dB at ff_cold, kept.
+
+   The remainder's estimate takes one mode. The demodulation's image term
+   rings at the conjugate ratio, which it leaves in: on a ringing of 0.6 a
+   period at 30 degrees it is 0.13% off where the last period alone is
+   0.72% off (the case of the unit test). At tt and ff_cold, where image
+   rejection is near 70 dBc, a gain error of 0.05% in one path moves it by
+   up to 3 dB, so the agreement there has about 0.5 dB to spare.
+
+Trim reach at ss_hot
+   The trim run at ss_hot (both DACs at full scale from the start, read at
+   the summing node against the common level, ``signoff sim`` at ss_hot on
+   the working tree before 57f607c) gave -30.63 dBc for the weaker DAC with
+   units of 1 um by 2 um, against -30 dBc needed. The operating point cannot
+   serve, because the divider rests at its symmetric state there with
+   every switch half on, and the DACs' current then spreads over all four
+   pins (1.35 mV of offset at tt, against the 8.7 mV that 87 uA makes
+   across 100 ohm). The units are now 1.15 um by 2 um (3.2 uA at tt), which
+   gives -29.51 dBc at ss_hot (``signoff sim`` of 57f607c).
+
+Planted fault on the model row
+   The fault of the model's band row must take it under 33 dBc at tt. A
+   final inverter of the p90 gate at half width left it at 36.6 dBc
+   (transistors 36.8 dBc), and the whole p90 output buffer at half width at
+   33.3 dBc (transistors 33.3 dBc), both tx runs at tt with the core
+   extracted on copies of the working tree before 57f607c, read by the kept
+   model. Neither is caught, because the model follows the transistors.
+
+Divider testbench integration
+   The divider testbench now integrates with the trapezoidal rule at a 2 ps
+   step in place of gear at 1 ps. At 4.8 GHz on the extracted core
+   (``signoff sim`` of ``signoff/qmod_core.toml``) the pulse centre spread
+   read 0.196, 1.503, 2.366 and 0.107 ps at tt, ss_cold, ss_hot and ff_cold,
+   against 0.196, 1.50, 2.37 and 0.107 ps with gear (CI run of 9276ad1), and
+   at tt the narrowest pulse, the widest and the gap moved by 0.01 ps or
+   less. One run at tt with gear took 6.2 CPU minutes on this machine, and
+   the drawn core's notes above found the trapezoidal rule at half the time.
+
 Run times
 ---------
 

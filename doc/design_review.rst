@@ -114,9 +114,11 @@ item stands in ``signoff/pending``.
      - The trim LSB follows the reference current, which is about 0.72 of
        nominal at ss_hot, so a 2 uA LSB covers only -33 dBc of leakage.
      - M
-     - One LSB is 2.8 uA at tt.
-     - Pending: a trim bench at ss_hot in which each DAC's full scale alone
-       makes -30 dBc or more of LO leakage.
+     - One LSB is 2.8 uA at tt. The trim run found 2.8 uA 0.6 dB short at
+       ss_hot, and the LSB is now 3.2 uA at tt.
+     - The project's row ``trim_full_scale``: the tx testbench's trim run at
+       ss_hot, where the weaker DAC alone at full scale must make -30 dBc or
+       more of LO leakage.
    * - DR-12
      - A fault aimed at a tx or model row at every corner adds four
        whole-circuit runs to CI.
@@ -186,7 +188,8 @@ item stands in ``signoff/pending``.
      - The model's own image rejection across the band at tt
        (``model_band_irr_db``, at least 33 dBc) is a row of the project's
        own, and the planted fault aims at it.
-     - Pending, with the model.
+     - The row ``model_band_irr`` and the planted fault
+       ``q_pulse_half_width`` in ``signoff/qmod.toml``.
    * - DR-17
      - 0.25 degrees of converter error at 5 mV/ps needs devices of about 14 um
        and 28 um at L = 0.26 um (165 fF), which a 0.4 mA buffer drives with
@@ -204,15 +207,17 @@ item stands in ``signoff/pending``.
        37 to over 60 dBc on a correct circuit.
      - S
      - The common-mode run's phasors are subtracted from each DC reading.
-     - Pending, with the model: a test of the parameter extraction with a
-       known leakage vector, and ``model_agreement_mismatch``.
+     - ``tests/test_model.py`` (a leakage vector of 1% of the wanted
+       sideband leaves the model's image rejection within 0.02 dB), and
+       ``model_agreement_mismatch``.
    * - DR-19
      - Separate model sessions, fault reruns and divider runs bring CI to 235
        to 300 CPU minutes, past 2 hours on a machine of 2 cores.
      - M
-     - The tx session will carry the model's short runs, so the two-tone run
-       is simulated once per corner and sample, and the crossed corners run
-       once outside CI.
+     - The tx session carries the model's parameter run, so the two-tone run
+       is simulated once per corner and sample, the rows of the model alone
+       run without the two-tone run, and the crossed corners run once
+       outside CI.
      - The CI time recorded at each landing (``doc/design_notes.rst``).
 
 The reviewers also checked and found no fault in two points: mismatch rows run

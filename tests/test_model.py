@@ -90,7 +90,7 @@ def stair_record(path, gain_i, gain_q, common=0.0, divider=None, rises=None, fal
 
 def trim_record(path, gain_i, gain_q, common=0.0, offset_i=0.0, offset_q=0.0):
     """The trim run's summing node: the leakage and what each DAC's offset adds."""
-    time = wavegen.uneven_time(6e-9, model_params.level_end("common") + 4e-12, step=2e-12)
+    time = wavegen.uneven_time(6e-9, model_params.LEVEL_ENDS["common"] + 4e-12, step=2e-12)
     leak = common + offset_i * gain_i + offset_q * gain_q
     sum_p = 0.3 + np.real(leak * np.exp(2j * math.pi * LO * time))
     wavegen.write(path, time, {"v(xdut.sum_p)": sum_p, "v(xdut.sum_n)": np.full_like(time, 0.3)})

@@ -31,10 +31,6 @@ TRIM_COLUMNS = ["v(xdut.sum_p)", "v(xdut.sum_n)"]
 BLOCKS = ("divider", "pulsegen", "switch", "driver")
 
 
-def level_end(name):
-    return LEVEL_ENDS[name]
-
-
 def phasor(time, wave, frequency, start, periods, points=POINTS_PER_PERIOD):
     """Complex peak amplitude at frequency over whole periods from start,
     referred to t = 0, so that v(t) = Re(phasor * exp(j w t))."""
@@ -175,10 +171,10 @@ class Parameters:
 
         # Quads: what the measured edges do not explain of each path's gain
         self.gain_i, self.gain_q = gains
-        self.lines_i = pulse_phasor(rises[0], falls[0], period) - pulse_phasor(rises[2], falls[2], period)
-        self.lines_q = pulse_phasor(rises[3], falls[3], period) - pulse_phasor(rises[1], falls[1], period)
-        self.weight_i = self.gain_i / self.lines_i
-        self.weight_q = self.gain_q / self.lines_q
+        self.mixing_i = pulse_phasor(rises[0], falls[0], period) - pulse_phasor(rises[2], falls[2], period)
+        self.mixing_q = pulse_phasor(rises[3], falls[3], period) - pulse_phasor(rises[1], falls[1], period)
+        self.weight_i = self.gain_i / self.mixing_i
+        self.weight_q = self.gain_q / self.mixing_q
 
         # Driver: its gain at the LO, and what each path gains or loses on
         # the way from the summing node to rf_out
@@ -323,7 +319,7 @@ def extract(stair_path, driver_path, trim_path=None):
         raise WaveError("a baseband path has no gain to the summing node or to rf_out")
 
     # Edges at the end of the common-mode level
-    stop = level_end("common")
+    stop = LEVEL_ENDS["common"]
     start = stop - EDGE_PERIODS * period
     divider = divider_offsets(time, *waves[3:7], start, stop, period)
     rises, falls = pulse_offsets(time, waves[7:11], start, stop, period)
