@@ -1133,7 +1133,12 @@ Planted fault on the model row
    (transistors 36.8 dBc), and the whole p90 output buffer at half width at
    33.3 dBc (transistors 33.3 dBc), both tx runs at tt with the core
    extracted on copies of the working tree before 57f607c, read by the kept
-   model. Neither is caught, because the model follows the transistors.
+   model. Neither is caught, because the model follows the transistors,
+   whose image rejection the slip leaves 0.3 dB above the limit. The Q
+   ``cml_buf`` at half width stopped the Q path altogether, so that the
+   parameter run found no Q gain and the model could not be built (a
+   parameter run at tt on a copy). The whole-buffer slip is kept as the
+   planted fault and stands in ``signoff/pending``.
 
 Divider testbench integration
    The divider testbench now integrates with the trapezoidal rule at a 2 ps
@@ -1147,6 +1152,18 @@ Divider testbench integration
 
 Run times
 ---------
+
+Model and trim runs
+   The tx session now adds a parameter run of 23.8 ns, an AC sweep of 51
+   points and the operating point to its two-tone run. On this machine a
+   tx session at tt took 11.8 CPU minutes, of which the parameter run about
+   3.7, and the two-tone run alone 7.9 (``signoff sim``, the same tt run
+   before the parameter run was added). The rows of the model alone and the
+   trim row run without the two-tone run, about 4 CPU minutes each. The
+   planted divider fault moved to ``signoff/qmod_crossed.toml``, where it
+   reruns the order row at one corner and three frequencies (three divider
+   runs in place of twelve).
+
 
 First cut
    One whole-circuit tx run (73 ns at steps of 1 ps or less) took 15 CPU

@@ -115,10 +115,10 @@ source is off.
 
 ## Using it
 
-You need xschem, ngspice 45, KLayout with its Python, the IHP SG13G2 PDK in
-`$PDK_ROOT` with its models compiled for ngspice and its KLayout PCells,
-Python 3 with NumPy, GNU make and patch, and the `signoff` command, which is
-the project's sign-off.
+You need xschem, ngspice 45, KLayout with its Python, Verilator 5, the IHP
+SG13G2 PDK in `$PDK_ROOT` with its models compiled for ngspice and its
+KLayout PCells, Python 3 with NumPy, GNU make and patch, and the `signoff`
+command, which is the project's sign-off.
 `signoff` runs the project's testbenches at the typical, slow and fast
 corners and over mismatch, and holds each figure to the specification. Its
 last line is its verdict, and only a last line of `SIGNOFF PASS` is signed
@@ -130,10 +130,13 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make` | netlists the leaf cells, draws the core and runs the tx testbench at tt through `signoff sim`, printing its figures |
 | `make layout` | draws `qmod_core` from the kit's PCells into `build/gds/` (`layout/qmod_core.py`, run by KLayout) and collects its schematic for LVS |
 | `make layout-png` | redraws `doc/qmod_core_layout.png` from the GDS (`layout/picture.py`) |
+| `make model` | builds the real-number model (`model/qmod.sv`) with Verilator into `build/model/` |
 | `make check` | netlists everything, draws the core, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` (`qmod.toml`, `qmod_core.toml` and `qmod_crossed.toml`) |
-| `make test` | the unit tests of the measurement scripts alone |
+| `make test` | the unit tests of the measurement scripts and the model alone |
 | `make crossed` | the divider and start-up testbenches at the crossed corners (ss, ff, sf and fs at 1.08 V hot and cold, tt with each passive corner), outside CI |
 | `make pulse-mismatch` | the block mismatch run of the pulse edges at the switch gates, one device group at a time, outside CI |
+| `make mismatch` | the model's image rejection and LO leakage over 100 mismatch samples at tt, each from its own parameter run on the transistors (`signoff/sweeps/mismatch.toml`), outside CI |
+| `make plots` | the datasheet's plots (`tools/plots.py`, which needs matplotlib, installed by the target) from the tx runs of the last `signoff run`, outside CI |
 
 `.ci/run` installs what CI needs, prints `signoff/pending` and calls
 `make check`.
@@ -145,8 +148,9 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 | `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves: `qdiv`, `pulsegen`, `qmod_core`, `qmod` |
 | `layout/` | the drawn core: `qmod_core.py` places and wires the leaf cells of `divider.py`, `front.py` and `back.py`, drawn on the primitives of `parts.py` |
-| `benches/` | ngspice testbenches: `tx`, `divider`, `startup`, and `pulse_mismatch` (outside CI) |
-| `tools/` | measurements run after each bench: tone figures and driver voltages, phase order and pulse timing, settling, and the pulse-edge mismatch run |
+| `benches/` | ngspice testbenches: `tx` (a parameter run for the model, a trim run and the two-tone run in one session), `divider`, `startup`, and `pulse_mismatch` (outside CI) |
+| `model/` | the real-number SystemVerilog model `qmod` and the testbench that runs one tone pair through it |
+| `tools/` | measurements run after each bench: tone figures and driver voltages, the model's parameters and figures, phase order and pulse timing, settling, the pulse-edge mismatch run, and the datasheet's plots |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`qmod.toml` for the whole circuit with the core extracted, `qmod_core.toml` for the drawn core, `qmod_crossed.toml` for a crossed corner), the locked limits, the pending list, and in `sweeps/` the crossed corners run outside CI |
-| `doc/` | design review, design notes and the picture of the drawn core |
+| `signoff/` | the sign-off configurations (`qmod.toml` for the whole circuit with the core extracted, `qmod_core.toml` for the drawn core, `qmod_crossed.toml` for a crossed corner), the locked limits, the pending list, and in `sweeps/` the crossed corners and the long mismatch record run outside CI |
+| `doc/` | the datasheet with its plots, the design review, the design notes and the picture of the drawn core |
