@@ -38,8 +38,9 @@ def run_model(arguments, binary=MODEL):
 
 
 def conditions(lo_hz, baseband_hz, record_s):
-    return [f"+f_lo={lo_hz!r}", f"+f_bb={baseband_hz!r}", f"+amplitude={2 * BB_PEAK_V!r}",
-            f"+settle={MODEL_SETTLE_S!r}", f"+record={record_s!r}"]
+    values = (("f_lo", lo_hz), ("f_bb", baseband_hz), ("amplitude", 2 * BB_PEAK_V),
+              ("settle", MODEL_SETTLE_S), ("record", record_s))
+    return [f"+{name}={float(value)!r}" for name, value in values]
 
 
 def model_figures(parameters, transistor_irr_db, binary=MODEL):
