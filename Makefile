@@ -46,7 +46,7 @@ layout-png: $(BUILD)/gds/qmod_core.gds
 # Build the real-number model with Verilator
 model: $(BUILD)/model/qmod_model
 
-$(BUILD)/model/qmod_model: model/qmod.sv model/qmod_tb.sv
+$(BUILD)/model/qmod_model: model/plusargs.sv model/qmod.sv model/qmod_tb.sv
 	@mkdir -p $(@D)
 	verilator --binary -j $(JOBS) --top-module qmod_tb --Mdir $(BUILD)/model/obj \
 	  -o $(abspath $@) $^ >$(BUILD)/model/verilator.log 2>&1 || { cat $(BUILD)/model/verilator.log; exit 1; }

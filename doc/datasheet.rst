@@ -6,8 +6,9 @@ body-worn patch monitor, in IHP SG13G2 on sg13_lv devices at 1.2 V. It
 upconverts a differential I/Q baseband to the 2.400 to 2.4835 GHz band with
 a 25% duty-cycle passive voltage-mode mixer and delivers about -5.5 dBm into
 50 ohm at the typical corner. Its image rejection is 33 dBc or more,
-untrimmed, at every corner, and its LO leakage is -45 dBc or lower before
-trim. A 6-bit offset trim on each baseband path lets a later calibration
+untrimmed, at every corner, but not yet over mismatch, where one of the
+eight sign-off samples and 20 of the model's 100 fall below it. Its LO
+leakage is -45 dBc or lower before trim at every corner and sample. A 6-bit offset trim on each baseband path lets a later calibration
 remove LO leakage.
 
 A 2xLO at 4.7 to 5.1 GHz is divided by two into four 50% phases. CMOS gates
@@ -79,7 +80,48 @@ Mismatch                   eight fixed-seed samples at tt (seeds 1 to 8)
 Performance
 -----------
 
-{{performance}}
+The table gives every row of the sign-off at every corner, from the CI run
+of d9bf810 (``signoff run`` of each configuration, which ``make check``
+makes). In the view column, extracted means the core simulated from its
+Magic extraction with the driver, balun, bias cell and trim DAC from their
+schematics, schematic means the start-up testbench, which holds the bias
+cell and the divider from their schematics, and model means the model built
+from the parameter run of the same ngspice session on the extracted core.
+The divider rows take the worst of 4.7, 4.9 and 5.1 GHz, and the start-up
+row the worst of the three supply ramps. A row marked no stands in
+``signoff/pending`` with its reason.
+
+===================================  ====================================  ================  =======  ======================  =======  ===========  ===================
+Row                                  Limit                                 tt                ss_cold  ss_hot                  ff_cold  Met          View
+===================================  ====================================  ================  =======  ======================  =======  ===========  ===================
+function_typical (SSB margin)        at least 20 dB at tt                  50.62                                                       yes          extracted
+function (SSB margin)                at least 20 dB                        50.62             36.83    41.26                   41.97    yes          extracted
+image_rejection                      at least 33 dBc                       65.46             37.63    45.18                   71.90    yes          extracted
+image_rejection_mismatch             at least 33 dBc, 8 samples            29.92 to 48.43                                              no           extracted
+image_rejection_stretch              at least 40 dBc, 8 samples (stretch)  29.92 to 48.43                                              stretch, no  extracted
+lo_leakage                           at most -30 dBc                       -55.49            -47.52   -48.88                  -55.11   yes          extracted
+lo_leakage_mismatch                  at most -30 dBc, 8 samples            -54.46 to -45.76                                            yes          extracted
+counter_im3                          at most -45 dBc at tt                 -50.62                                                      yes          extracted
+output_power                         at least -6 dBm                       -5.51             -8.30    -8.49                   -3.06    no           extracted
+supply_power                         at most 17 mW at tt                   19.54                                                       no           extracted
+divider_order                        1 at 4.7, 4.9, 5.1 GHz                1                 1        1                       1        yes          extracted
+bias_startup                         at most 1000 ns                       37.7              52.8     56.2                    23.9     yes          schematic
+model_agreement                      at most 2 dB                          0.90              0.10     1.11                    1.41     yes          model and extracted
+model_agreement_mismatch             at most 2 dB, 8 samples               0.03 to 0.58                                                yes          model and extracted
+pulse_gap                            at least 0 ps (own row)               8.5               -47.8    -44.3, none at 5.1 GHz  3.5      no           extracted
+driver_vds_max                       at most 1.5 V (own row)               1.06              0.96     0.88                    1.29     yes          extracted
+model_band_irr                       at least 33 dBc at tt (own row)       65.32                                                       yes          model
+trim_full_scale                      at least -30 dBc at ss_hot (own row)                             -29.51                           yes          model
+pulse_centre_spread                  at most 0.35 ps (qmod_core)           0.196             1.503    2.366                   0.107    no           extracted
+divider_order, ss with bcs passives  1 at ss_bcs_cold (qmod_crossed)       1 (ss_bcs_cold)                                             yes          extracted
+===================================  ====================================  ================  =======  ======================  =======  ===========  ===================
+
+At ss_hot and 5.1 GHz the pulses are no longer four clean quarters, so the
+divider testbench prints no gap there.
+
+The plots below were made by ``make plots`` from the tx runs of the same CI
+run. The spectrum and the corners are the transistors' two-tone runs, and
+the band is the model's.
 
 .. image:: corners.png
    :width: 70%
@@ -115,12 +157,64 @@ from the parameter run of the same session:
   slope across the two sidebands, and the LO that reaches rf_out other than
   through the summing node
 
-{{budget}}
+The table gives image rejection (IRR) and LO leakage (LO) in dBc at the tx
+conditions, at tt and as the worst and the median of the eight samples
+(CI run of d9bf810, extracted core). A share marked none is below the
+model's numerical floor.
+
+=========================  ======  =========  ==========  =====  ========  =========
+Errors on                  IRR tt  IRR worst  IRR median  LO tt  LO worst  LO median
+=========================  ======  =========  ==========  =====  ========  =========
+All errors (model)         66.4    29.9       38.5        -55.3  -45.7     -52.3
+Divider alone              69.4    36.5       52.0        none   none      none
+Pulse generator alone      57.0    32.4       35.0        none   none      none
+Switch alone               62.4    36.8       43.1        -57.0  -53.0     -57.3
+Driver alone               73.6    38.9       47.4        -66.8  -50.4     -54.4
+Transistors, two-tone run  65.5    29.9       38.4        -55.5  -45.8     -52.2
+=========================  ======  =========  ==========  =====  ========  =========
+
+The pulse generator is the largest share of image rejection. At tt its
+edges are off their quarters by 0.31 ps at most and alone give 57.0 dBc,
+while over the samples its largest edge error is 2.0 to 5.1 ps, which alone
+gives 32.4 dBc at worst. The divider's crossings are off by 0.28 to 1.4 ps
+over the samples. The switch share is what the edges do not explain of each
+path's gain at the summing node, -2.4 to 1.9% in gain and -0.56 to 0.91
+degrees. The driver share is the difference in I and Q gain between the
+summing node and rf_out, up to 2.2% over the samples, which the driver's
+and tank's mismatch makes. Timing errors alone make no LO leakage, because
+at the baseband's common mode both pins of each quad are at the same
+level. LO leakage comes from the quads' offsets and from the LO that
+reaches rf_out around the summing node, which is the larger share over the
+samples.
 
 Mismatch record
 ---------------
 
-{{mismatch}}
+The record runs the tx testbench's parameter run at tt for 100 fixed-seed
+mismatch samples (seeds 1 to 100, whose first eight are the sign-off's) and
+reads image rejection and LO leakage from the model built from each
+(``make mismatch`` on 57f607c, whose circuit and testbench are those of
+d9bf810, extracted core, 310 CPU minutes). The model agrees with the
+transistors within 0.6 dB over the eight samples that both ran.
+
+==============================  =======  ===============  ======  =======  ==================
+Figure (dBc)                    worst    10th percentile  median  best     outside the limit
+==============================  =======  ===============  ======  =======  ==================
+Image rejection                 12.2     31.6             38.4    59.3     20 of 100 (< 33)
+Image rejection over the band   11.8     31.0             37.8    59.0     24 of 100 (< 33)
+LO leakage                      -27.1                     -50.4   -65.5    1 of 100 (> -30)
+==============================  =======  ===============  ======  =======  ==================
+
+The samples below 33 dBc of image rejection at 4.8 GHz are 51 (12.2), 81
+(27.1), 72 (27.3), 92 (28.3), 55 (28.8), 25 (28.8), 31 (29.1), 35 (29.4), 7
+(29.9), 89, 69, 29, 62, 44, 39, 79, 90, 19, 32 and 15 (31.6 to 33.0).
+Sample 51 is the worst in both figures: its pulse edges are off their
+quarters by up to 59 ps and its quads' gains differ by 52%, so one pulse is
+nearly lost. Its LO leakage, -27.1 dBc, is the only one above -30 dBc. No
+sample of the record was run through the two-tone run, so these are the
+model's figures. With 80% of samples above 33 dBc, all eight samples of
+the sign-off pass in about 17% of seed sets, and the image-rejection
+mismatch row stays open.
 
 Using it
 --------
@@ -128,16 +222,30 @@ Using it
 You need the tools that the README lists. These make targets run the
 figures of this sheet:
 
-==================  ========================================================================
-Command             What it does
-==================  ========================================================================
-``make check``      every row of the tables above, through ``signoff run`` of each configuration
-``make mismatch``   the 100-sample record from the model (about 7 CPU hours)
-``make plots``      the plots of this sheet from the tx runs of the last ``signoff run``
-``make layout-png`` the picture of the drawn core
-==================  ========================================================================
+====================  ==========================================================================
+Command               What it does
+====================  ==========================================================================
+``make check``        every row of the tables above, through ``signoff run`` of each configuration
+``make mismatch``     the 100-sample record from the model (about 5 CPU hours)
+``make plots``        the plots of this sheet from the tx runs of the last ``signoff run``
+``make layout-png``   the picture of the drawn core
+====================  ==========================================================================
 
 Open items
 ----------
 
-{{open}}
+These rows and items are open, each with its reason and its recorded
+attempts in ``signoff/pending`` and ``doc/design_notes.rst``:
+
+* image rejection over mismatch (one sample of eight at 29.9 dBc), from the
+  converters' edge mismatch
+* output power at ss_cold and ss_hot (-8.3 and -8.5 dBm against -6 dBm)
+* supply power at tt (19.54 mW against 17 mW)
+* the pulse gap at ss_cold and ss_hot, where the pulses overlap
+* the pulse centre spread of the drawn core at ss
+* the planted faults on the model's band row and on the core's layout, which
+  their rows cannot judge yet
+* the start-up LO-leakage calibration, which comes later
+
+``signoff run --release`` cannot pass while these stand, and no row carries
+an out-of-reach record.

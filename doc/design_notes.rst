@@ -1107,7 +1107,9 @@ Model against the transistors
       modelled. rf_out rings down
       through the balun for several periods, so each level's phasor is the
       last period's plus the geometric remainder of the last three periods'
-      changes. Worst error 1.51 dB at ff_cold, kept.
+      changes. Worst error 1.51 dB at ff_cold, kept. The CI run of d9bf810
+      gave 0.90, 0.10, 1.11 and 1.41 dB at tt, ss_cold, ss_hot and ff_cold,
+      and 0.03 to 0.58 dB over the samples.
 
    The remainder's estimate takes one mode. The demodulation's image term
    rings at the conjugate ratio, which it leaves in: on a ringing of 0.6 a
@@ -1163,6 +1165,23 @@ Model and trim runs
    planted divider fault moved to ``signoff/qmod_crossed.toml``, where it
    reruns the order row at one corner and three frequencies (three divider
    runs in place of twelve).
+
+Model: CI
+   ``.ci/run`` on a fresh clone of d9bf810, with an empty HOME and no shared
+   folder beside it (so the lock check had nothing to compare), took 51.7
+   minutes on eight cores and 203.9 CPU minutes (user and system time of
+   the shell), and ended with exit 0: SIGNOFF OPEN for ``qmod.toml`` (13 of
+   17 rows met, the rest and the Q buffer fault in ``signoff/pending``),
+   SIGNOFF OPEN for ``qmod_core.toml`` (DRC, LVS and extraction passed) and
+   SIGNOFF PASS for ``qmod_crossed.toml`` with the divider fault caught.
+   The 100-sample record ran on five cores beside it. The spec rows of
+   ``qmod.toml`` took 35 minutes of the 51.7. This machine is slower than
+   the one of the earlier records (a tx two-tone run at tt took 7.9 CPU
+   minutes against 3.7), so the drawn core's CI would have taken an
+   estimated 290 CPU minutes here. By the same estimate the divider
+   integration and the divider fault's move save about 100 CPU minutes, and
+   the model's runs add about 57. On two cores this CI is an estimated 105
+   to 110 minutes, which was not run.
 
 
 First cut

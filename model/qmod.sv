@@ -1,6 +1,8 @@
 // qmod real-number model
 
-module qmod (
+module qmod
+  import plusargs::required;
+(
   input  logic clk,
   input  real  t,
   input  real  f_lo,
@@ -27,13 +29,6 @@ module qmod (
   real driver_gain, tank_f0, tank_q;
 
   real x1, x2, y1, y2;
-
-  function automatic real required(input string name);
-    real value;
-    if (!$value$plusargs({name, "=%f"}, value))
-      $fatal(1, "qmod model: parameter %s is missing", name);
-    return value;
-  endfunction
 
   initial begin
     lo_rise = required("lo_rise");

@@ -2,6 +2,8 @@
 
 module qmod_tb;
 
+  import plusargs::required;
+
   localparam real PI = 3.14159265358979323846;
   localparam int STEPS_PER_LO = 256;
 
@@ -14,13 +16,6 @@ module qmod_tb;
   real wanted, image, lo;
 
   qmod dut (.clk(clk), .t(t), .f_lo(f_lo), .dt(dt), .bb_i(bb_i), .bb_q(bb_q), .rf_out(rf_out));
-
-  function automatic real required(input string name);
-    real value;
-    if (!$value$plusargs({name, "=%f"}, value))
-      $fatal(1, "qmod_tb: %s is missing", name);
-    return value;
-  endfunction
 
   // Angle of frequency f at time t, reduced to one turn before scaling
   function automatic real angle(input real f, input real time_s);

@@ -35,6 +35,14 @@ def figures_of(folder):
     return values
 
 
+def save(figure, axes, out):
+    if axes is not None:
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
 def spectrum_plot(folder, out):
     """Output spectrum of the two-tone run over the band that the SSB margin reads."""
     time, (rf_out,) = load(os.path.join(folder, "tx.dat"), ["v(rf_out)"])
@@ -51,10 +59,7 @@ def spectrum_plot(folder, out):
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("power into 50 ohm (dBm)")
     axes.set_title("rf_out at tt, 2.4 GHz LO, 18.75 MHz SSB tone (extracted core)")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    save(figure, axes, out)
 
 
 def band_plot(folder, out):
@@ -74,10 +79,7 @@ def band_plot(folder, out):
     axes.set_xlabel("LO frequency (GHz)")
     axes.set_ylabel("image rejection (dBc)")
     axes.set_title("Model at tt, 2 MHz tone, parameters from the extracted core")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    save(figure, axes, out)
 
 
 def corner_plot(runs, out):
@@ -98,9 +100,7 @@ def corner_plot(runs, out):
         axes.set_xticks(positions, CORNERS, rotation=30, fontsize=8)
         axes.grid(alpha=0.3, axis="y")
     figure.suptitle("Two-tone runs by corner (extracted core)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    save(figure, None, out)
 
 
 def main(argv=None):

@@ -105,6 +105,11 @@ def tx_figures(path, start=None):
     return result
 
 
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", default="tx.dat")
@@ -115,9 +120,7 @@ def main(argv=None):
         result = tx_figures(run_file(arguments.file), arguments.start)
     except WaveError as error:
         fail(str(error))
-
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(result)
 
 
 if __name__ == "__main__":

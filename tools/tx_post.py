@@ -6,7 +6,7 @@ import re
 import subprocess
 
 from model_params import BB_PEAK_V, BLOCKS, extract
-from spectrum import BASEBAND_HZ, LO_HZ, tx_figures
+from spectrum import BASEBAND_HZ, LO_HZ, print_figures, tx_figures
 from waves import WaveError, fail, run_file
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -115,9 +115,7 @@ def main(argv=None):
         result.update(model_figures(parameters, result.get("irr_db"), arguments.model))
     except WaveError as error:
         fail(str(error))
-
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(result)
 
 
 if __name__ == "__main__":

@@ -24,37 +24,49 @@ trim_i, trim_q ─► trim_dac ─► bb pins        bias ─► vbn, vcm, ibias
 ## Results
 
 This is the second cut of every block at the transistor level, with the
-core (divider, pulse generator and both switch quads) drawn in
-`layout/` and extracted. Every figure below comes from `signoff run` in the
-CI run of commit 9276ad1 (the run that `make check` makes, repeated with the
-same figures on 10c3d77), with the core simulated
-from its Magic extraction (every finger a device, wiring capacitance, no
-wire resistance) and the driver, balun, bias cell and trim DAC from their
-schematics. The tx figures come from one whole-circuit run a corner at a
-2xLO of 4.8 GHz, the mismatch rows from eight fixed-seed samples at tt, and
-the divider rows from 4.7, 4.9 and 5.1 GHz. A row that is not met stands in
-`signoff/pending` with its reason. The schematic column repeats the figures
-of the last run before the core was drawn, on the schematic with estimated
-wire loads.
+core (divider, pulse generator and both switch quads) drawn in `layout/`
+and extracted, and the real-number model of the whole modulator in
+`model/`. Every figure below comes from `signoff run` in the CI run of
+commit d9bf810 (the run that `make check` makes), with the core
+simulated from its Magic extraction (every finger a device, wiring
+capacitance, no wire resistance) and the driver, balun, bias cell and trim
+DAC from their schematics. The tx figures come from one whole-circuit
+session a corner at a 2xLO of 4.8 GHz, the mismatch rows from eight
+fixed-seed samples at tt, and the divider rows from 4.7, 4.9 and 5.1 GHz.
+The start-up rows simulate the bias cell with the divider from the
+schematics. Rows marked model come from the model, whose parameters the tx
+session reads from its own parameter run on the extracted core. A row that
+is not met stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Met | Schematic, worst |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Met | View |
 |---|---|---|---|---|---|---|---|
-| function_typical (SSB margin) | at least 20 dB at tt | 50.6 dB | | | | yes | 50.4 dB |
-| function (SSB margin) | at least 20 dB | 50.6 dB | 36.8 dB | 41.3 dB | 42.0 dB | yes | 30.4 dB |
-| image_rejection | at least 33 dBc | 65.6 dBc | 37.6 dBc | 45.2 dBc | 71.8 dBc | yes | 35.6 dBc |
-| image_rejection_mismatch | at least 33 dBc, 8 samples | 29.9 to 48.4 dBc | | | | no | 28.7 dBc |
-| image_rejection_stretch | at least 40 dBc, 8 samples | 29.9 to 48.4 dBc | | | | stretch | 28.7 dBc |
-| lo_leakage | at most -30 dBc | -55.4 dBc | -47.5 dBc | -48.9 dBc | -55.0 dBc | yes | -30.4 dBc |
-| lo_leakage_mismatch | at most -30 dBc, 8 samples | -45.7 dBc at worst | | | | yes | -38.3 dBc |
-| counter_im3 | at most -45 dBc at tt | -50.6 dBc | | | | yes | -50.4 dBc |
-| output_power | at least -6 dBm | -5.51 dBm | -8.30 dBm | -8.49 dBm | -3.06 dBm | no | -19.7 dBm |
-| supply_power | at most 17 mW at tt | 19.54 mW | | | | no | 19.77 mW |
-| divider_order | 1 at 4.7, 4.9 and 5.1 GHz | 1 | 1 | 1 | 1 | yes | 1 |
-| bias_startup | at most 1000 ns | 37.7 ns | 52.8 ns | 56.2 ns | 23.9 ns | yes | 56.1 ns |
-| pulse_gap (own row) | at least 0 ps | 8.5 ps | -47.9 ps | -44.3 ps, none at 5.1 GHz | 3.5 ps | no | -57.6 ps |
-| driver_vds_max (own row) | at most 1.5 V | 1.06 V | 0.96 V | 0.88 V | 1.29 V | yes | 1.29 V |
-| pulse_centre_spread (`qmod_core.toml`) | at most 0.35 ps at 4.8 GHz | 0.196 ps | 1.50 ps | 2.37 ps | 0.107 ps | no | |
-| model_agreement | at most 2 dB | | | | | not built | |
+| function_typical (SSB margin) | at least 20 dB at tt | 50.62 |  |  |  | yes | extracted |
+| function (SSB margin) | at least 20 dB | 50.62 | 36.83 | 41.26 | 41.97 | yes | extracted |
+| image_rejection | at least 33 dBc | 65.46 | 37.63 | 45.18 | 71.90 | yes | extracted |
+| image_rejection_mismatch | at least 33 dBc, 8 samples | 29.92 to 48.43 |  |  |  | no | extracted |
+| image_rejection_stretch | at least 40 dBc, 8 samples (stretch) | 29.92 to 48.43 |  |  |  | stretch, no | extracted |
+| lo_leakage | at most -30 dBc | -55.49 | -47.52 | -48.88 | -55.11 | yes | extracted |
+| lo_leakage_mismatch | at most -30 dBc, 8 samples | -54.46 to -45.76 |  |  |  | yes | extracted |
+| counter_im3 | at most -45 dBc at tt | -50.62 |  |  |  | yes | extracted |
+| output_power | at least -6 dBm | -5.51 | -8.30 | -8.49 | -3.06 | no | extracted |
+| supply_power | at most 17 mW at tt | 19.54 |  |  |  | no | extracted |
+| divider_order | 1 at 4.7, 4.9, 5.1 GHz | 1 | 1 | 1 | 1 | yes | extracted |
+| bias_startup | at most 1000 ns | 37.7 | 52.8 | 56.2 | 23.9 | yes | schematic |
+| model_agreement | at most 2 dB | 0.90 | 0.10 | 1.11 | 1.41 | yes | model and extracted |
+| model_agreement_mismatch | at most 2 dB, 8 samples | 0.03 to 0.58 |  |  |  | yes | model and extracted |
+| pulse_gap | at least 0 ps (own row) | 8.5 | -47.8 | -44.3, none at 5.1 GHz | 3.5 | no | extracted |
+| driver_vds_max | at most 1.5 V (own row) | 1.06 | 0.96 | 0.88 | 1.29 | yes | extracted |
+| model_band_irr | at least 33 dBc at tt (own row) | 65.32 |  |  |  | yes | model |
+| trim_full_scale | at least -30 dBc at ss_hot (own row) |  |  | -29.51 |  | yes | model |
+| pulse_centre_spread | at most 0.35 ps (qmod_core) | 0.196 | 1.503 | 2.366 | 0.107 | no | extracted |
+| divider_order, ss with bcs passives | 1 at ss_bcs_cold (qmod_crossed) | 1 (ss_bcs_cold) |  |  |  | yes | extracted |
+
+The model agrees with the transistors' two-tone run within
+1.41 dB at every corner and sample. It reads the path gains at
+rf_out, because a mismatch sample's driver and tank treat I and Q
+differently by up to several dB of image rejection, which gains read at the
+summing node miss. `doc/datasheet.rst` gives the error budget that the
+model splits by block, the 100-sample mismatch record and the plots.
 
 At ss_hot and 5.1 GHz the pulses are no longer four clean quarters, so the
 pulse timing there prints no gap. `signoff/qmod_crossed.toml` adds one
@@ -88,12 +100,12 @@ against the 4.1 mA planned, which takes supply power to 19.54 mW.
 made, and `doc/design_review.rst` the review of the plan with the test that
 covers each finding.
 
-One whole-circuit tx run (63.3 ns, trapezoidal integration at a 4 ps
-maximum step, KLU) with the core extracted (406 transistors, one for each finger,
-and 2109 wiring capacitors) took about 3.7 minutes at tt (`signoff sim`,
-single-threaded, timed by the clock with four other runs on eight cores),
-against 1.3 CPU minutes on the schematic. The CI time of each landing is
-recorded in `doc/design_notes.rst` (Run times).
+One whole-circuit tx session with the core extracted (the parameter run of
+23.8 ns, the AC sweep and the two-tone run of 63.3 ns, trapezoidal
+integration at a 4 ps maximum step, KLU) took 11.8 CPU minutes at tt on the
+machine of this cut (`signoff sim`, single-threaded), of which the two-tone
+run alone 7.9. The CI time of each landing is recorded in
+`doc/design_notes.rst` (Run times).
 
 ## Ports
 
