@@ -1035,7 +1035,10 @@ Simulating the extracted core
    the divider and tx decks use KLU. One tx run at tt then took 3.7 CPU
    minutes. Trapezoidal integration at 2 ps gave the same pulse figures
    within 0.01 ps at tt in half the time, but the divider deck keeps gear at
-   1 ps, which has held at every corner so far.
+   1 ps, which has held at every corner so far. Counted again in the
+   netlist that the CI run of d9bf810 simulated, the extracted core holds
+   408 MOS fingers and 2060 wiring capacitors, so the counts above are off
+   by 2 and 49.
 
 Model
 -----

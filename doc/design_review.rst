@@ -189,7 +189,9 @@ item stands in ``signoff/pending``.
        (``model_band_irr_db``, at least 33 dBc) is a row of the project's
        own, and the planted fault aims at it.
      - The row ``model_band_irr`` and the planted fault
-       ``q_pulse_half_width`` in ``signoff/qmod.toml``.
+       ``q_pulse_half_width`` in ``signoff/qmod.toml``. The fault is pending:
+       in this design the slip leaves 33.3 dBc on the transistors and in the
+       model, so the row cannot catch it.
    * - DR-17
      - 0.25 degrees of converter error at 5 mV/ps needs devices of about 14 um
        and 28 um at L = 0.26 um (165 fF), which a 0.4 mA buffer drives with
