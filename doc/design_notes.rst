@@ -1185,6 +1185,11 @@ Model: CI
    integration and the divider fault's move save about 100 CPU minutes, and
    the model's runs add about 57. On two cores this CI is an estimated 105
    to 110 minutes, which was not run.
+   After the datasheet, a shared argument reader for the model and a fix
+   that passes the model's conditions as plain floats, ``.ci/run`` was run
+   again the same way on a fresh clone of 427b752, with nothing else on the
+   machine. It took 37.1 minutes on eight cores and 197.4 CPU minutes, ended
+   with exit 0 and printed the same figures and verdicts.
 
 
 First cut
