@@ -371,6 +371,19 @@ class Worst(unittest.TestCase):
             self.assertEqual(figures["trim_full_scale_dbc"], -32.0)
 
 
+class Figures(unittest.TestCase):
+    def test_numbers_read(self):
+        print("  figures read from printed lines")
+        figures = tx_post.parse_figures(["model: a progress line", "irr_db = 41.5", "pout_dbm = -5.25"])
+        self.assertEqual(figures, {"irr_db": 41.5, "pout_dbm": -5.25})
+
+    def test_not_a_finite_number_fails(self):
+        for text in ("nan", "inf", "-inf", "4l.5"):
+            print(f"  a figure printed as {text}")
+            with self.assertRaises(WaveError):
+                tx_post.parse_figures([f"irr_db = {text}"])
+
+
 class RunSelection(unittest.TestCase):
     def test_switch_values(self):
         print("  run selections 0, 1, unset and garbled")

@@ -5,11 +5,11 @@ import math
 import numpy as np
 
 from phases import ORDER, PULSES, crossings, phase_events
+from spectrum import BASEBAND_HZ, LO_HZ
 from waves import WaveError, load
 
-# Staircase of benches/tx.sp at a 2.4 GHz LO: the common mode ends at T1,
+# Staircase of benches/tx.sp at the tx LO: the common mode ends at T1,
 # then I up, Q up, Q down and I down, eight periods each
-LO_HZ = 2.4e9
 PERIOD = 1.0 / LO_HZ
 SETTLE_S = 8e-9
 COMMON_S = 6 * PERIOD
@@ -171,10 +171,10 @@ class Parameters:
 
         # Quads: what the measured edges do not explain of each path's gain
         self.gain_i, self.gain_q = gains
-        self.mixing_i = pulse_phasor(rises[0], falls[0], period) - pulse_phasor(rises[2], falls[2], period)
-        self.mixing_q = pulse_phasor(rises[3], falls[3], period) - pulse_phasor(rises[1], falls[1], period)
-        self.weight_i = self.gain_i / self.mixing_i
-        self.weight_q = self.gain_q / self.mixing_q
+        mixing_i = pulse_phasor(rises[0], falls[0], period) - pulse_phasor(rises[2], falls[2], period)
+        mixing_q = pulse_phasor(rises[3], falls[3], period) - pulse_phasor(rises[1], falls[1], period)
+        self.weight_i = self.gain_i / mixing_i
+        self.weight_q = self.gain_q / mixing_q
 
         # Driver: its gain at the LO, and what each path gains or loses on
         # the way from the summing node to rf_out
@@ -185,7 +185,6 @@ class Parameters:
 
         # Leakage as offsets at the baseband pins through the measured paths
         self.offset_i, self.offset_q = self.offsets(common)
-        self.common = common
 
         # Offsets that the trim DACs add at full scale, where there is a trim run
         self.trim = None
@@ -220,7 +219,7 @@ class Parameters:
         lo_hz = 1.0 / self.period
         return abs(amplitude / 2.0 * (self.gain_i - 1j * self.gain_q)) * abs(self.driver_at(lo_hz + baseband_hz))
 
-    def trim_dbc(self, name, amplitude=2 * BB_PEAK_V, baseband_hz=18.75e6):
+    def trim_dbc(self, name, amplitude=2 * BB_PEAK_V, baseband_hz=BASEBAND_HZ):
         """LO leakage that one trim DAC makes at full scale through its own
         path, against the wanted sideband of the tx conditions."""
         gain = {"trim_i": self.gain_i, "trim_q": self.gain_q}[name]

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 
 import matplotlib
 
@@ -13,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from model_params import extract  # noqa: E402
 from spectrum import BAND_HZ, BASEBAND_HZ, LO_HZ, dbm, resample, tone_amplitudes  # noqa: E402
-from tx_post import BAND_BASEBAND_HZ, BAND_RECORD_S, conditions, run_model  # noqa: E402
+from tx_post import band, parse_figures  # noqa: E402
 from waves import WaveError, fail, load  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -26,13 +25,8 @@ def figures_of(folder):
     path = os.path.join(folder, "post.log")
     if not os.path.isfile(path):
         raise WaveError(f"{path}: no post log")
-    values = {}
     with open(path) as handle:
-        for line in handle:
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                values[match.group(1)] = float(match.group(2))
-    return values
+        return parse_figures(handle)
 
 
 def save(figure, axes, out):
@@ -67,11 +61,7 @@ def band_plot(folder, out):
     parameters = extract(os.path.join(folder, "stair.dat"), os.path.join(folder, "driver.dat"))
     channels = np.arange(2.400e9, 2.4835e9 + 1.0, BAND_STEP_HZ)
     channels[-1] = 2.4835e9
-    image = []
-    for lo_hz in channels:
-        print(f"model at {lo_hz / 1e9:.4f} GHz")
-        result = run_model(parameters.plusargs() + conditions(lo_hz, BAND_BASEBAND_HZ, BAND_RECORD_S))
-        image.append(result["irr_db"])
+    image = band(parameters, channels)
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(channels / 1e9, image, marker=".")

@@ -1,6 +1,7 @@
 """Figures of the tx testbench, from the transistors and from the model."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,22 @@ BAND_CHANNELS_HZ = [2.400e9 + 8e6 * k for k in range(11)] + [2.4835e9]
 MODEL_FIGURES = ("irr_db", "lo_leakage_dbc", "pout_dbm")
 
 
+def parse_figures(lines):
+    """Figures printed as 'name = number'; a figure that is no finite number fails."""
+    figures = {}
+    for line in lines:
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise WaveError(f"{match.group(1)} is not a number: {match.group(2)}")
+            if not math.isfinite(value):
+                raise WaveError(f"{match.group(1)} is {match.group(2)}")
+            figures[match.group(1)] = value
+    return figures
+
+
 def run_model(arguments, binary=MODEL):
     """The model's figures for one set of arguments."""
     if not os.path.isfile(binary):
@@ -26,15 +43,21 @@ def run_model(arguments, binary=MODEL):
     if completed.returncode != 0:
         raise WaveError(f"model exited with {completed.returncode}: "
                         f"{(completed.stdout + completed.stderr).strip()[-300:]}")
-    figures = {}
-    for line in completed.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = parse_figures(completed.stdout.splitlines())
     missing = [name for name in MODEL_FIGURES if name not in figures]
     if missing:
         raise WaveError(f"model printed no {', '.join(missing)}")
     return figures
+
+
+def band(parameters, channels_hz, binary=MODEL):
+    """The model's image rejection with a 2 MHz tone at each LO frequency."""
+    image = []
+    for lo_hz in channels_hz:
+        print(f"model at {lo_hz / 1e9:.4f} GHz")
+        arguments = parameters.plusargs() + conditions(lo_hz, BAND_BASEBAND_HZ, BAND_RECORD_S)
+        image.append(run_model(arguments, binary)["irr_db"])
+    return image
 
 
 def conditions(lo_hz, baseband_hz, record_s):
@@ -65,14 +88,10 @@ def model_figures(parameters, transistor_irr_db, binary=MODEL):
         result[f"model_lo_{block}_dbc"] = alone["lo_leakage_dbc"]
 
     # A 2 MHz tone across the band
-    print(f"model: {len(BAND_CHANNELS_HZ)} channels of the band")
-    worst = None
-    for lo_hz in BAND_CHANNELS_HZ:
-        channel = run_model(parameters.plusargs() + conditions(lo_hz, BAND_BASEBAND_HZ, BAND_RECORD_S), binary)
-        if worst is None or channel["irr_db"] < worst[0]:
-            worst = (channel["irr_db"], lo_hz)
-    result["model_band_irr_db"] = worst[0]
-    result["model_band_worst_ghz"] = worst[1] / 1e9
+    image = band(parameters, BAND_CHANNELS_HZ, binary)
+    worst = min(range(len(image)), key=image.__getitem__)
+    result["model_band_irr_db"] = image[worst]
+    result["model_band_worst_ghz"] = BAND_CHANNELS_HZ[worst] / 1e9
 
     if parameters.trim is not None:
         result["trim_i_full_dbc"] = parameters.trim_dbc("trim_i")
