@@ -5,7 +5,8 @@ qmod is a 2.4 GHz direct-conversion quadrature modulator for the radio of a
 body-worn patch monitor, in IHP SG13G2 on sg13_lv devices at 1.2 V. It
 upconverts a differential I/Q baseband to the 2.400 to 2.4835 GHz band with
 a 25% duty-cycle passive voltage-mode mixer and delivers about -5.5 dBm into
-50 ohm at the typical corner. Its image rejection is 33 dBc or more,
+50 ohm at the typical corner (the figures of this sheet are from the CI run
+of d9bf810 with the core extracted, or from the model where it says so). Its image rejection is 33 dBc or more,
 untrimmed, at every corner, but not yet over mismatch, where one of the
 eight sign-off samples and 20 of the model's 100 fall below it. Its LO
 leakage is -45 dBc or lower before trim at every corner and sample. A 6-bit offset trim on each baseband path lets a later calibration

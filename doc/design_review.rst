@@ -114,8 +114,9 @@ item stands in ``signoff/pending``.
      - The trim LSB follows the reference current, which is about 0.72 of
        nominal at ss_hot, so a 2 uA LSB covers only -33 dBc of leakage.
      - M
-     - One LSB is 2.8 uA at tt. The trim run found 2.8 uA 0.6 dB short at
-       ss_hot, and the LSB is now 3.2 uA at tt.
+     - One LSB is 2.8 uA at tt. The tx testbench's trim run at ss_hot
+       (``signoff sim``, read by the model from the extracted core) found
+       2.8 uA 0.6 dB short, and the LSB is now 3.2 uA at tt.
      - The project's row ``trim_full_scale``: the tx testbench's trim run at
        ss_hot, where the weaker DAC alone at full scale must make -30 dBc or
        more of LO leakage.
@@ -190,8 +191,9 @@ item stands in ``signoff/pending``.
        own, and the planted fault aims at it.
      - The row ``model_band_irr`` and the planted fault
        ``q_pulse_half_width`` in ``signoff/qmod.toml``. The fault is pending:
-       in this design the slip leaves 33.3 dBc on the transistors and in the
-       model, so the row cannot catch it.
+       in this design the slip leaves 33.3 dBc on the extracted transistors
+       and in the model (a tx run at tt, recorded in the design notes under
+       Model), so the row cannot catch it.
    * - DR-17
      - 0.25 degrees of converter error at 5 mV/ps needs devices of about 14 um
        and 28 um at L = 0.26 um (165 fF), which a 0.4 mA buffer drives with
