@@ -1189,7 +1189,14 @@ Model: CI
    that passes the model's conditions as plain floats, ``.ci/run`` was run
    again the same way on a fresh clone of 427b752, with nothing else on the
    machine. It took 37.1 minutes on eight cores and 197.4 CPU minutes, ended
-   with exit 0 and printed the same figures and verdicts.
+   with exit 0 and printed the same figures and verdicts. After a review
+   that shared the band sweep and the figure reader between the tx post
+   script and the plots (the post script gave the same figures to the last
+   digit on that run's records), it was run once more on a fresh clone of
+   67012b1: 37.8 minutes and 205.0 CPU minutes, exit 0, the same figures
+   and verdicts. Two runs of the same CI differ by about 4% in CPU time
+   here, and both sit at the 200 CPU minutes that a machine of two cores
+   allows.
 
 
 First cut
