@@ -82,6 +82,7 @@ set wr_vecnames
 set wr_singlescale
 save v(rf_out) v(vdd_lo) v(vdd_rf) i(vlo) i(vrf)
 + v(xdut.drain_p) v(xdut.drain_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n)
++ v(xdut.xdriver.gate_p) v(xdut.xdriver.gate_n)
 + v(xdut.sum_p) v(xdut.sum_n)
 + v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n)
 + v(xdut.xcore.p0) v(xdut.xcore.p90) v(xdut.xcore.p180) v(xdut.xcore.p270)
@@ -125,6 +126,7 @@ if twotone_run = 1
   tran 1p 63.34n 10n 4p
   wrdata tx.dat v(rf_out) v(vdd_lo) i(vlo) v(vdd_rf) i(vrf)
 + v(xdut.drain_p) v(xdut.drain_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n)
++ v(xdut.xdriver.gate_p) v(xdut.xdriver.gate_n)
 end
 .endc
 .end

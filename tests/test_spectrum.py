@@ -114,39 +114,57 @@ class Figures(unittest.TestCase):
             spectrum.figures(time, tones(time, {129: (0.2, 0.0)}), [], START)
 
 
-class DriverVds(unittest.TestCase):
+class DriverVoltage(unittest.TestCase):
     def setUp(self):
         self.time = wavegen.uneven_time(START, START + 2e-9)
         self.swing = np.sin(2 * math.pi * 2.4e9 * self.time)
 
-    def stacks(self, drain_peak_p, drain_peak_n, middle_p, middle_n):
+    def flat(self, value):
+        return np.full_like(self.time, value)
+
+    def stacks(self, drain_peak_p, drain_peak_n, middle_p, middle_n, gate=0.5, cascode_gate=1.2):
         drain_p = 1.2 + (drain_peak_p - 1.2) * self.swing
         drain_n = 1.2 - (drain_peak_n - 1.2) * self.swing
-        return [(drain_p, np.full_like(self.time, middle_p)), (drain_n, np.full_like(self.time, middle_n))]
+        return [(drain_p, self.flat(middle_p), self.flat(gate), self.flat(cascode_gate)),
+                (drain_n, self.flat(middle_n), self.flat(gate), self.flat(cascode_gate))]
+
+    def largest(self, stacks, stop=START + 2e-9):
+        return spectrum.largest_device_voltage(self.time, stacks, START, stop)
 
     def test_cascode_worst_either_side(self):
         print("  drains peaking at 2.0 V and 1.8 V over a 0.5 V middle, then swapped")
-        for peaks, expected in (((2.0, 1.8), 1.5), ((1.8, 2.0), 1.5)):
-            stacks = self.stacks(*peaks, 0.5, 0.5)
-            self.assertAlmostEqual(spectrum.largest_vds(self.time, stacks, START, START + 2e-9),
-                                   expected, delta=0.005)
+        for peaks in ((2.0, 1.8), (1.8, 2.0)):
+            self.assertAlmostEqual(self.largest(self.stacks(*peaks, 0.5, 0.5)), 1.5, delta=0.005)
 
     def test_common_source_worst(self):
         print("  a middle node at 0.9 V over a drain of 1.5 V peak")
         for middles in ((0.9, 0.3), (0.3, 0.9)):
-            stacks = self.stacks(1.5, 1.5, *middles)
-            self.assertAlmostEqual(spectrum.largest_vds(self.time, stacks, START, START + 2e-9),
+            self.assertAlmostEqual(self.largest(self.stacks(1.5, 1.5, *middles)),
                                    max(0.9, 1.5 - min(middles)), delta=0.005)
+
+    def test_cascode_gate_to_drain(self):
+        print("  drains at 2.6 V peak under a cascode gate at 1.0 V, middle at 1.3 V")
+        # drain to source 1.3 V, gate to drain 1.6 V
+        self.assertAlmostEqual(self.largest(self.stacks(2.6, 2.6, 1.3, 1.3, cascode_gate=1.0)),
+                               1.6, delta=0.005)
+
+    def test_cascode_gate_to_bulk(self):
+        print("  a cascode gate at 1.6 V over quiet drains")
+        self.assertAlmostEqual(self.largest(self.stacks(1.25, 1.25, 0.5, 0.5, cascode_gate=1.6)),
+                               1.6, delta=0.005)
+
+    def test_input_gate_below_its_drain(self):
+        print("  an input gate at -0.3 V under a middle node at 1.3 V")
+        self.assertAlmostEqual(self.largest(self.stacks(1.3, 1.3, 1.3, 1.3, gate=-0.3)), 1.6, delta=0.005)
 
     def test_outside_window_ignored(self):
         stacks = self.stacks(1.6, 1.6, 0.5, 0.5)
         stacks[0][0][self.time > START + 1.5e-9] = 3.0
-        self.assertAlmostEqual(spectrum.largest_vds(self.time, stacks, START, START + 1.4e-9),
-                               1.1, delta=0.005)
+        self.assertAlmostEqual(self.largest(stacks, START + 1.4e-9), 1.2, delta=0.005)
 
     def test_empty_window_fails(self):
         with self.assertRaises(spectrum.WaveError):
-            spectrum.largest_vds(self.time, self.stacks(1.6, 1.6, 0.5, 0.5), 0.0, 1e-9)
+            spectrum.largest_device_voltage(self.time, self.stacks(1.6, 1.6, 0.5, 0.5), 0.0, 1e-9)
 
 
 class CommandLine(unittest.TestCase):
@@ -166,6 +184,8 @@ class CommandLine(unittest.TestCase):
             "v(xdut.drain_n)": 1.2 - 0.6 * np.sin(2 * math.pi * 2.4e9 * time),
             "v(xdut.xdriver.mid_p)": np.full_like(time, 0.5),
             "v(xdut.xdriver.mid_n)": np.full_like(time, 0.5),
+            "v(xdut.xdriver.gate_p)": np.full_like(time, 0.55),
+            "v(xdut.xdriver.gate_n)": np.full_like(time, 0.55),
         }
         if drop:
             del columns[drop]
@@ -181,6 +201,7 @@ class CommandLine(unittest.TestCase):
         self.assertAlmostEqual(float(printed["irr_db"]), 40.0, delta=0.1)
         self.assertAlmostEqual(float(printed["supply_mw"]), 12.0, delta=0.01)
         self.assertAlmostEqual(float(printed["driver_vds_max_v"]), 1.3, delta=0.01)
+        self.assertAlmostEqual(float(printed["driver_drain_peak_v"]), 1.8, delta=0.01)
 
     def test_missing_file_fails(self):
         result = self.run_tool("/nonexistent/tx.dat")

@@ -14,7 +14,8 @@ BAND_HZ = (2.3e9, 2.5e9)
 DEAD_DBM = -30.0
 DEAD_MARGIN_DB = -100.0
 SAMPLES = 65536
-DRIVER_NODES = ["v(xdut.drain_p)", "v(xdut.drain_n)", "v(xdut.xdriver.mid_p)", "v(xdut.xdriver.mid_n)"]
+DRIVER_NODES = ["v(xdut.drain_p)", "v(xdut.drain_n)", "v(xdut.xdriver.mid_p)", "v(xdut.xdriver.mid_n)",
+                "v(xdut.xdriver.gate_p)", "v(xdut.xdriver.gate_n)"]
 
 
 def resample(time, values, start, period, count=SAMPLES):
@@ -79,29 +80,42 @@ def figures(time, rf_out, supplies, start, baseband_hz=BASEBAND_HZ, lo_hz=LO_HZ)
     }
 
 
-def largest_vds(time, stacks, start, stop):
-    """Largest drain-source voltage of any device in cascode stacks over
-    start..stop. Each stack is (drain, middle): the cascode sees drain less
-    middle, and the common-source device, whose source is at ground, sees
-    the middle node."""
+def largest_device_voltage(time, stacks, start, stop):
+    """Largest voltage across any two terminals of the devices in cascode
+    stacks over start..stop, drain to source and gate to any other terminal.
+    Each stack is (drain, middle, gate, cascode gate): the common-source
+    device has its source and bulk at ground, and the cascode its source at
+    the middle node and its bulk at ground."""
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise WaveError(f"no samples from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
     worst = -math.inf
-    for drain, middle in stacks:
-        worst = max(worst, np.max(drain[window] - middle[window]), np.max(middle[window]))
+    for drain, middle, gate, cascode_gate in stacks:
+        drain, middle, gate, cascode_gate = (np.asarray(wave)[window] for wave in
+                                             (drain, middle, gate, cascode_gate))
+        pairs = (
+            # cascode
+            drain - middle, cascode_gate - drain, cascode_gate - middle, cascode_gate,
+            # common source
+            middle, gate - middle, gate,
+        )
+        worst = max(worst, max(float(np.max(np.abs(pair))) for pair in pairs))
     return worst
 
 
 def tx_figures(path, start=None):
-    """Tone figures and the driver's largest voltage from a tx record."""
+    """Tone figures, the driver's largest device voltage and its drains'
+    peak from a tx record."""
     names = ["v(rf_out)", "v(vdd_lo)", "i(vlo)", "v(vdd_rf)", "i(vrf)"] + DRIVER_NODES
     time, waves = load(path, names)
-    rf_out, vdd_lo, i_lo, vdd_rf, i_rf, drain_p, drain_n, mid_p, mid_n = waves
+    rf_out, vdd_lo, i_lo, vdd_rf, i_rf, drain_p, drain_n, mid_p, mid_n, gate_p, gate_n = waves
     start = start if start is not None else time[0]
     result = figures(time, rf_out, [(vdd_lo, i_lo), (vdd_rf, i_rf)], start)
     stop = start + 1.0 / BASEBAND_HZ
-    result["driver_vds_max_v"] = largest_vds(time, [(drain_p, mid_p), (drain_n, mid_n)], start, stop)
+    stacks = [(drain_p, mid_p, gate_p, vdd_rf), (drain_n, mid_n, gate_n, vdd_rf)]
+    result["driver_vds_max_v"] = largest_device_voltage(time, stacks, start, stop)
+    window = (time >= start) & (time <= stop)
+    result["driver_drain_peak_v"] = float(max(np.max(drain_p[window]), np.max(drain_n[window])))
     return result
 
 

@@ -102,7 +102,7 @@ C {lab_pin.sym} 1980 800 0 0 {name=l54 lab=fy}
 C {lab_pin.sym} 2020 830 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 2020 800 0 0 {name=l56 lab=vss}
 T {W 16u L 0.13u: shunt, 30 uA at ss_cold, wide for loop gain} 2040 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 800 0 0 {name=RUP w=0.5e-6 l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2400 800 0 0 {name=RUP w=0.5e-6 l=557e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 770 0 0 {name=l57 lab=vdd_rf}
 C {lab_pin.sym} 2400 830 0 0 {name=l58 lab=line}
-T {about 8 kohm: pull-up of about 80 uA at tt. rppd keeps the shunt current from falling with rsil at ss_hot} 2440 730 0 0 0.2 0.2 {}
+T {about 8 kohm: pull-up of about 80 uA at tt. The shunt keeps 38 uA at its lowest corner, ss_hot, where rsil is highest} 2440 730 0 0 0.2 0.2 {}

@@ -72,7 +72,8 @@ At ss_hot and 5.1 GHz the pulses are no longer four clean quarters, so the
 pulse timing there prints no gap. `signoff/qmod_crossed.toml` adds one
 crossed corner, ss devices with bcs passives at 1.08 V and -20 C, where the
 divider once stopped. Its row divider_order holds there at 4.7, 4.9 and
-5.1 GHz with the core extracted.
+5.1 GHz with the core extracted, and its planted fault `slave_not_inverted`
+(the slave fed back without inversion) must fail that row.
 
 `signoff/qmod_core.toml` signs off the drawn core itself: DRC with the
 kit's KLayout deck, LVS and extraction by Magic and netgen, and the spread of
@@ -145,7 +146,7 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make model` | builds the real-number model (`model/qmod.sv`) with Verilator into `build/model/` |
 | `make check` | netlists everything, draws the core, runs the unit tests, then `signoff run` whole on each configuration in `signoff/` (`qmod.toml`, `qmod_core.toml` and `qmod_crossed.toml`) |
 | `make test` | the unit tests of the measurement scripts and the model alone |
-| `make crossed` | the divider and start-up testbenches at the crossed corners (ss, ff, sf and fs at 1.08 V hot and cold, tt with each passive corner), outside CI |
+| `make crossed` | the divider and start-up testbenches at the crossed corners, outside CI: ss with bcs passives at 1.08 V and -20 C, ff with wcs passives at 1.08 V and 85 C, sf and fs at 1.08 V and -20 C and 85 C, and tt at 1.2 V with wcs and with bcs passives |
 | `make pulse-mismatch` | the block mismatch run of the pulse edges at the switch gates, one device group at a time, outside CI |
 | `make mismatch` | the model's image rejection and LO leakage over 100 mismatch samples at tt, each from its own parameter run on the transistors (`signoff/sweeps/mismatch.toml`), outside CI |
 | `make plots` | the datasheet's plots (`tools/plots.py`, which needs matplotlib, installed by the target) from the tx runs of the last `signoff run`, outside CI |
