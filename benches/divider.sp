@@ -10,6 +10,15 @@ qmod divider testbench
 
 .param bbcm=0.3 lopeak=0.1
 
+* Replica of one switch of switch_quad, on a swept gate, with its channel at
+* 0.2 V, for the switches' threshold
+.param wsw=32u lsw=0.13u ngsw=8
+.csparam wl_run={wsw / lsw}
+vgate gate_rep 0 0
+vthr_d thr_d 0 0.25
+vthr_s thr_s 0 0.2
+xthr thr_d gate_rep thr_s 0 sg13_lv_nmos w={wsw} l={lsw} ng={ngsw} m=1
+
 * supplies
 vlo vdd_lo 0 {vdd}
 vrf vdd_rf 0 {vdd}
@@ -44,8 +53,10 @@ ikick 0 xdut.xcore.i_p pulse(0 100u 10p 10p 10p 100p)
 set num_threads=1
 save v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n)
 + v(xdut.xcore.p0) v(xdut.xcore.p90) v(xdut.xcore.p180) v(xdut.xcore.p270)
++ v(xdut.sum_p) v(xdut.sum_n) bbi_p bbi_n bbq_p bbq_n gate_rep i(vthr_s)
 
-* Lock by 5 ns, then at least 17 LO cycles at 4.7 GHz
+* Lock by 5 ns, then at least 17 LO cycles at 4.7 GHz, from rest at t = 0
+* so that the switch gates' first pulse counts
 tran 1p 14n 0 2p
 let i_p = v(xdut.xcore.i_p)
 let i_n = v(xdut.xcore.i_n)
@@ -55,8 +66,16 @@ let p0 = v(xdut.xcore.p0)
 let p90 = v(xdut.xcore.p90)
 let p180 = v(xdut.xcore.p180)
 let p270 = v(xdut.xcore.p270)
+let sum_p = v(xdut.sum_p)
+let sum_n = v(xdut.sum_n)
 set wr_vecnames
 set wr_singlescale
-wrdata divider.dat i_p i_n q_p q_n p0 p90 p180 p270
+wrdata divider.dat i_p i_n q_p q_n p0 p90 p180 p270 sum_p sum_n bbi_p bbi_n bbq_p bbq_n
+
+* Threshold sweep of the replica switch, current per square
+dc vgate 0 1.8 2m
+let vg = v(gate_rep)
+let ithr = abs(i(vthr_s)) / $&wl_run
+wrdata replica.dat vg ithr
 .endc
 .end

@@ -135,6 +135,91 @@ class Pulses(unittest.TestCase):
             phases.pulse_timing(self.time, pulses, 1e-9, 3e-9)
 
 
+class SwitchLevel(unittest.TestCase):
+    def setUp(self):
+        self.time = wavegen.uneven_time(0.0, 4e-9)
+
+    def test_gap_at_a_given_level(self):
+        print("  trapezoid pulses of 95 ps at half swing with 20 ps edges, read at 0.3 and 0.9 V")
+        quarter = LO_PERIOD / 4
+        pulses = pulse_set(self.time, [95e-12] * 4)
+        # a 20 ps edge over 1.2 V is 60 V/ns, so each edge moves 5 ps per 0.3 V off half swing
+        low = phases.pulse_timing(self.time, pulses, 1e-9, 3e-9, level=0.3)
+        high = phases.pulse_timing(self.time, pulses, 1e-9, 3e-9, level=0.9)
+        self.assertAlmostEqual(low[0], 105e-12, delta=0.3e-12)
+        self.assertAlmostEqual(low[2], quarter - 105e-12, delta=0.3e-12)
+        self.assertAlmostEqual(high[0], 85e-12, delta=0.3e-12)
+        self.assertAlmostEqual(high[2], quarter - 85e-12, delta=0.3e-12)
+
+    def test_level_above_the_pulses_fails(self):
+        pulses = pulse_set(self.time, [95e-12] * 4)
+        with self.assertRaises(phases.WaveError):
+            phases.pulse_timing(self.time, pulses, 1e-9, 3e-9, level=1.3)
+
+    def test_half_swing_is_read_inside_the_window(self):
+        print("  a first pulse twice as high before the window leaves the edges alone")
+        pulses = pulse_set(self.time, [95e-12] * 4)
+        pulses[0] = np.where(self.time < 0.5e-9, 2 * pulses[0], pulses[0])
+        result = phases.pulse_timing(self.time, pulses, 1e-9, 3e-9)
+        self.assertAlmostEqual(result[0], 95e-12, delta=0.3e-12)
+
+
+class Threshold(unittest.TestCase):
+    def test_known_square_law(self):
+        print("  I = 1 mA/V2 (Vg - 0.4)^2 reaches 100 nA at 0.4 + 10 mV")
+        gate = np.linspace(0.0, 1.2, 601)
+        current = 1e-3 * np.clip(gate - 0.4, 0, None) ** 2
+        self.assertAlmostEqual(phases.switch_threshold(gate, current, 1e-7), 0.41, delta=0.002)
+
+    def test_first_crossing_is_taken(self):
+        gate = np.linspace(0.0, 1.0, 101)
+        current = np.where(gate > 0.5, 1.0, 0.0)
+        self.assertAlmostEqual(phases.switch_threshold(gate, current, 0.5), 0.505, delta=0.006)
+
+    def test_no_crossing_fails(self):
+        gate = np.linspace(0.0, 1.0, 11)
+        with self.assertRaises(phases.WaveError):
+            phases.switch_threshold(gate, np.zeros(11), 1e-7)
+
+    def test_falling_sweep_fails(self):
+        gate = np.linspace(1.0, 0.0, 11)
+        with self.assertRaises(phases.WaveError):
+            phases.switch_threshold(gate, gate, 0.5)
+
+    def test_garbled_current_fails(self):
+        gate = np.linspace(0.0, 1.0, 11)
+        current = gate.copy()
+        current[3] = np.nan
+        with self.assertRaises(phases.WaveError):
+            phases.switch_threshold(gate, current, 0.5)
+
+
+class GatePeak(unittest.TestCase):
+    def test_peak_to_ground_and_to_channel(self):
+        print("  gate peaks 1.4 V over a channel that dips to -0.2 V elsewhere")
+        time = np.linspace(0, 1e-9, 101)
+        gate = np.where((time > 0.2e-9) & (time < 0.3e-9), 1.4, 0.4)
+        channel = np.where(time > 0.8e-9, -0.2, 0.3)
+        self.assertAlmostEqual(phases.gate_peak([gate], [0.0, channel]), 1.4, places=6)
+        dipped = np.where(time > 0.25e-9, -0.2, 0.3)
+        self.assertAlmostEqual(phases.gate_peak([gate], [0.0, dipped]), 1.6, places=6)
+
+    def test_worst_gate_either_order(self):
+        low = np.full(10, 0.9)
+        high = np.full(10, 1.6)
+        self.assertEqual(phases.gate_peak([low, high], [0.0]), 1.6)
+        self.assertEqual(phases.gate_peak([high, low], [0.0]), 1.6)
+
+    def test_negative_gate_counts(self):
+        self.assertAlmostEqual(phases.gate_peak([np.full(4, -0.3)], [np.full(4, 1.3)]), 1.6)
+
+    def test_missing_or_garbled_input_fails(self):
+        with self.assertRaises(phases.WaveError):
+            phases.gate_peak([], [0.0])
+        with self.assertRaises(phases.WaveError):
+            phases.gate_peak([np.array([0.1, np.nan])], [0.0])
+
+
 class Centres(unittest.TestCase):
     def setUp(self):
         self.time = wavegen.uneven_time(0.0, 4e-9)
@@ -201,24 +286,36 @@ class Centres(unittest.TestCase):
 
 
 class CommandLine(unittest.TestCase):
-    def run_tool(self, path, f2lo="4.8e9"):
+    def run_tool(self, path, f2lo="4.8e9", replica=None):
         environment = dict(os.environ)
         environment.pop("SIGNOFF_F2LO", None)
+        environment.pop("SIGNOFF_DIR", None)
         if f2lo is not None:
             environment["SIGNOFF_F2LO"] = f2lo
-        return subprocess.run([sys.executable, os.path.join(TOOLS, "phases.py"), path],
+        replica = replica or os.path.join(os.path.dirname(path), "replica.dat")
+        return subprocess.run([sys.executable, os.path.join(TOOLS, "phases.py"), path,
+                               "--replica", replica],
                               capture_output=True, text=True, env=environment)
 
-    def write_record(self, directory, q_lag_deg=90.0, drop=None, flat_pulses=False):
+    def write_record(self, directory, q_lag_deg=90.0, drop=None, flat_pulses=False, threshold=0.7):
         time = wavegen.uneven_time(0.0, STOP)
         i_p, i_n, q_p, q_n = divider_waves(time, q_lag_deg=q_lag_deg)
         columns = {"i_p": i_p, "i_n": i_n, "q_p": q_p, "q_n": q_n}
         for name, wave in zip(phases.PULSES, pulse_set(time, [95e-12] * 4)):
             columns[name] = np.zeros_like(time) if flat_pulses else wave
+        for name in phases.CHANNELS:
+            columns[name] = np.full_like(time, 0.3)
+        # one channel dips to -0.25 V once, 1.45 V under a gate at 1.2 V
+        columns["bbq_n"][(time > 13e-9) & (time < 13.01e-9)] = -0.25
         if drop:
             del columns[drop]
         path = os.path.join(directory, "divider.dat")
         wavegen.write(path, time, columns)
+        # square-law replica whose current per square reaches 100 nA at the
+        # threshold above a 0.2 V channel
+        gate = np.linspace(0.0, 1.8, 901)
+        current = 1e-7 * (np.clip(gate - 0.2 - threshold, 0, None) / 0.01) ** 2
+        wavegen.write(os.path.join(directory, "replica.dat"), gate, {"ithr": current})
         return path
 
     def printed(self, result):
@@ -233,6 +330,21 @@ class CommandLine(unittest.TestCase):
         self.assertAlmostEqual(float(printed["pulse_width_min_ps"]), 95.0, delta=0.3)
         self.assertAlmostEqual(float(printed["pulse_width_spread_ps"]), 0.0, delta=0.3)
         self.assertAlmostEqual(float(printed["pulse_centre_spread_ps"]), 0.0, delta=0.05)
+        self.assertAlmostEqual(float(printed["switch_gate_max_v"]), 1.45, delta=0.01)
+        self.assertAlmostEqual(float(printed["switch_level_v"]), 0.91, delta=0.002)
+
+    def test_switch_gap_follows_the_threshold(self):
+        print("  threshold at 0.3 V and at 0.9 V over the channel, 20 ps edges of 1.2 V")
+        quarter = LO_PERIOD / 4 * 1e12
+        gaps = []
+        for threshold in (0.1, 0.7):
+            with tempfile.TemporaryDirectory() as directory:
+                result = self.run_tool(self.write_record(directory, threshold=threshold))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            gaps.append(float(self.printed(result)["switch_gap_min_ps"]))
+        # each edge moves 5 ps a side for 0.3 V off half swing
+        self.assertAlmostEqual(gaps[0], quarter - 95 - 10 * (0.6 - 0.31) / 0.3, delta=0.4)
+        self.assertAlmostEqual(gaps[1], quarter - 95 + 10 * (0.91 - 0.6) / 0.3, delta=0.4)
 
     def test_reversed_record_prints_zero(self):
         with tempfile.TemporaryDirectory() as directory:
@@ -264,6 +376,25 @@ class CommandLine(unittest.TestCase):
 
     def test_missing_file_fails(self):
         self.assertNotEqual(self.run_tool("/nonexistent/divider.dat").returncode, 0)
+
+    def test_missing_channel_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            result = self.run_tool(self.write_record(directory, drop="sum_n"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_missing_replica_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            result = self.run_tool(self.write_record(directory),
+                                   replica=os.path.join(directory, "none.dat"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_replica_that_never_conducts_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            result = self.run_tool(self.write_record(directory, threshold=2.0))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("does not cross", result.stderr)
 
     def test_garbled_file_fails(self):
         result = self.run_tool(os.path.join(HERE, "cases", "garbled_divider.dat"))

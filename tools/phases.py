@@ -14,6 +14,10 @@ SWING_FLOOR_V = 0.2
 ORDER = ("I", "Q", "Ib", "Qb")
 PULSES = ("p0", "p90", "p180", "p270")
 PULSE_WINDOW_PERIODS = 8
+CHANNELS = ("sum_p", "sum_n", "bbi_p", "bbi_n", "bbq_p", "bbq_n")
+# Constant-current threshold of a switch with its channel at 0.2 V, per square
+THRESHOLD_A = 100e-9
+CHANNEL_V = 0.2
 
 
 def crossings(time, value, level, rising):
@@ -78,15 +82,21 @@ def quadrature_error_deg(checked, f2lo):
     return 360.0 * np.mean(delays) / period - 90.0
 
 
-def pulse_timing(time, pulses, start, stop):
+def pulse_timing(time, pulses, start, stop, level=None):
     """Narrowest and widest pulse, the smallest gap from one pulse's fall to
     the next pulse's rise, and the spread of the four pulses' mean widths,
-    for pulses rising inside start..stop (seconds)."""
+    for pulses rising inside start..stop (seconds). The edges are taken at
+    each pulse's half swing inside the window, or at one given level for all
+    four."""
     rises, falls = [], []
+    inside = (time >= start) & (time <= stop)
     for name, wave in zip(PULSES, pulses):
-        level = 0.5 * (np.max(wave) + np.min(wave))
-        rises.append(crossings(time, wave, level, True))
-        falls.append(crossings(time, wave, level, False))
+        if level is None:
+            edge_level = 0.5 * (np.max(wave[inside]) + np.min(wave[inside]))
+        else:
+            edge_level = level
+        rises.append(crossings(time, wave, edge_level, True))
+        falls.append(crossings(time, wave, edge_level, False))
         if not np.any((rises[-1] >= start) & (rises[-1] <= stop)):
             raise WaveError(f"pulse {name} has no rising edge in the window")
 
@@ -109,6 +119,40 @@ def pulse_timing(time, pulses, start, stop):
     if not gaps:
         raise WaveError("no gap between pulses in the window")
     return min(widths), max(widths), min(gaps), max(means) - min(means)
+
+
+def switch_threshold(gate, current, target):
+    """Gate voltage at which a replica switch's current first reaches target,
+    from a rising gate sweep, by linear interpolation."""
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(gate) < 2 or np.any(np.diff(gate) <= 0):
+        raise WaveError("the threshold sweep is not a rising gate sweep")
+    if not np.all(np.isfinite(current)):
+        raise WaveError("the threshold sweep holds a current that is no number")
+    above = np.nonzero(current >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise WaveError(f"the replica's current does not cross {target:g} A inside the sweep")
+    index = above[0]
+    g0, g1 = gate[index - 1], gate[index]
+    c0, c1 = current[index - 1], current[index]
+    return float(g0 + (target - c0) * (g1 - g0) / (c1 - c0))
+
+
+def gate_peak(gates, terminals):
+    """Largest voltage, of either sign, from any gate to any terminal, over
+    the whole record. Terminals are waves, or constants such as vss = 0."""
+    if not gates or not terminals:
+        raise WaveError("no gates or no terminals to compare")
+    worst = 0.0
+    for gate in gates:
+        gate = np.asarray(gate, dtype=float)
+        for terminal in terminals:
+            difference = np.abs(gate - np.asarray(terminal, dtype=float))
+            if not np.all(np.isfinite(difference)):
+                raise WaveError("a gate or terminal voltage is no number")
+            worst = max(worst, float(np.max(difference)))
+    return worst
 
 
 def centre_spread(time, pulses, start, stop, period):
@@ -140,18 +184,31 @@ def centre_spread(time, pulses, start, stop, period):
     return np.max(deviations) - np.min(deviations), deviations
 
 
+def switch_level(path):
+    """Gate voltage at which a switch with its channel at 0.2 V reaches the
+    threshold current, from the replica sweep in path."""
+    gate, (current,) = load(path, ["ithr"])
+    return CHANNEL_V + switch_threshold(gate - CHANNEL_V, np.abs(current), THRESHOLD_A)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", default="divider.dat")
+    parser.add_argument("--replica", default="replica.dat", help="threshold sweep of one switch")
     parser.add_argument("--f2lo", type=float, help="2xLO frequency in Hz (default: SIGNOFF_F2LO)")
     arguments = parser.parse_args(argv)
 
     try:
         f2lo = arguments.f2lo if arguments.f2lo is not None else parameter("SIGNOFF_F2LO")
-        time, waves = load(run_file(arguments.file), ["i_p", "i_n", "q_p", "q_n"] + list(PULSES))
+        time, waves = load(run_file(arguments.file),
+                           ["i_p", "i_n", "q_p", "q_n"] + list(PULSES) + list(CHANNELS))
+        level = switch_level(run_file(arguments.replica))
+        gate_max = gate_peak(waves[4:8], [0.0] + waves[8:])
     except WaveError as error:
         fail(str(error))
 
+    print(f"switch_gate_max_v = {gate_max:.4f}")
+    print(f"switch_level_v = {level:.4f}")
     ok, reason, checked = order_check(time, *waves[:4], f2lo)
     print(f"order_ok = {ok}")
     if not ok:
@@ -163,17 +220,19 @@ def main(argv=None):
     # Report dead pulses without voiding the divider's own figure
     start = time[-1] - PULSE_WINDOW_PERIODS * 2.0 / f2lo
     try:
-        narrow, wide, gap, spread = pulse_timing(time, waves[4:], start, time[-1])
+        narrow, wide, gap, spread = pulse_timing(time, waves[4:8], start, time[-1])
         print(f"pulse_width_min_ps = {narrow * 1e12:.2f}")
         print(f"pulse_width_max_ps = {wide * 1e12:.2f}")
         print(f"pulse_gap_min_ps = {gap * 1e12:.2f}")
         print(f"pulse_width_spread_ps = {spread * 1e12:.2f}")
+        _, _, switch_gap, _ = pulse_timing(time, waves[4:8], start, time[-1], level=level)
+        print(f"switch_gap_min_ps = {switch_gap * 1e12:.2f}")
     except WaveError as error:
         print(f"pulses: {error}", file=sys.stderr)
 
     # Runt pulses still have centres, taken at the middle of their own swing
     try:
-        centres, _ = centre_spread(time, waves[4:], start, time[-1], 2.0 / f2lo)
+        centres, _ = centre_spread(time, waves[4:8], start, time[-1], 2.0 / f2lo)
         print(f"pulse_centre_spread_ps = {centres * 1e12:.3f}")
     except WaveError as error:
         print(f"pulse centres: {error}", file=sys.stderr)
