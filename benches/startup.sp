@@ -1,5 +1,6 @@
 qmod bias start-up
 .include $ROOT/spice/qdiv.spice
+.include $ROOT/spice/pulsegen.spice
 
 * Supplies
 .param vstart = {tramp > 0 ? 0 : vdd}
@@ -25,10 +26,14 @@ vbb bb_cm 0 0.3
 vtrim_unit bb_cm trim_unit 0
 xtrim_unit trim_unit vbp_trim vdd_lo vdd_lo sg13_lv_pmos w=1.15u l=2u
 
-* Divider on vbn and vcm, LO off
-* Its own supply branch measures the tail currents that vbn sets.
+* Divider and pulse path on vbn and vcm, LO off
+* The divider's own supply branch measures the tail currents that vbn sets.
+* The pulse path stays off it, because its inverters draw shoot-through
+* current at the operating point, where the divider sits at its symmetric
+* state.
 vdiv vdd_lo vdd_div 0
 xdiv vdd_div 0 lo2x_p lo2x_n i_p i_n q_p q_n vbn vcm qdiv
+xpulse vdd_lo 0 i_p i_n q_p q_n p0 p90 p180 p270 vbn pulsegen
 rlop lo2x_p 0 50
 rlon lo2x_n 0 50
 
