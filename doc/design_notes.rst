@@ -384,13 +384,158 @@ Image rejection over the mismatch samples (open)
    phase ties
    split gates, weak decision ties, phase      32.2   28.8   36.9   35.3   54.1   59.8   53.7   32.5
    ties (kept)
+   third cut, design 2: gates timed from       53.5   52.1   31.8   39.1   37.2   41.4   38.8   39.5
+   rising edges, coupled switch gates (not
+   landed)
    ==========================================  =====  =====  =====  =====  =====  =====  =====  =====
+
+   The third cut's row comes from ``signoff sim`` on the schematic with 10 ns
+   of settling. Its counter-IM3 read -41.9 to -43.1 dBc over the same
+   samples, past the -45 dBc limit.
 
    The converters' signal inverters carry most of the error (see the
    mismatch table below), because the 0.24 to 0.33 Vpp at their gates gives
    a slope of at most 2.4 mV/ps at the decision, against the 5 mV/ps that
    the budget assumed. LO leakage holds over the same samples (-38.5 dBc at
    worst in the kept state).
+
+Pulse path, third cut
+---------------------
+
+The third cut times every pulse from two rising edges and couples each
+switch gate pair to a bias that follows the switch threshold. Three designs
+were built side by side on one block testbench, ``benches/pulse_path.sp``
+(``make pulse-path``, ``signoff sim``, schematic): the divider drives
+``pulsegen`` on a supply branch of its own, whose pulses drive both quads
+into the driver's input, with the baseband held at 0.3 V through 100 ohm a
+side. Its post script ``tools/pulse_path.py`` reads the pulses at the switch
+gates, the switch threshold with the channel at 0.2 V (the gate voltage at
+which a replica switch carries 100 nA a square), the gap between two
+switches' on-times at that threshold, the largest gate-to-terminal voltage
+from t = 0, and the on-resistance of a replica switch at the lowest gate top
+with its channel at 0.3 V.
+
+Design 1, the plan's converter, gate and coupled gates
+   Each converter is an NMOS pair of 8 um by 0.72 um (5.8 um2 a device)
+   with a PMOS mirror load (6 um by 0.2 um), a 200 uA tail and three
+   inverters, fed by both outputs of its ``cml_buf``. The gate inverts b,
+   then a NAND and one skewed output inverter drive the coupling
+   capacitors. ``trip_ref`` and the ties go. At tt the pair's output slewed
+   7 to 8 mV/ps (about 5 at ss_cold) against the 10 mV/ps planned, and at
+   1.08 V with ss models the mirror's edge and the small inverters were too
+   slow, so the converters never switched and neither ss corner made a
+   pulse. A feedback-resistor first stage and a 2:1 mirror did not mend it.
+   At ff_cold the switches overlapped by up to 2 ps at their threshold.
+
+Design 2, the present converter with the plan's gate and coupled gates (chosen)
+   The converter, ``trip_ref`` and the ties are the second cut's. The gate
+   inverts b (8 um and 8 um), and a NAND with a on top of its stack (6 um
+   over 10 um, pull-ups of 1 um on a and 14 um on the inverted b) drives one
+   output inverter skewed to pull down (16 um NMOS, 9 um PMOS), so a pulse
+   ends about 12 ps faster than it starts at tt (8 ps at ff_cold, 16 to
+   20 ps at ss). Each gate pair is coupled through two cmim of 11.1 um by
+   11.1 um (0.37 pF, five times the two gates) and held at vsw through
+   3.8 kohm of rsil (1.7 ns). ``bias`` takes vsw from a diode-connected
+   slice of the switch (8 um, ng 2) at 25 uA with 0.49 pF on the line. Its
+   source sits at vss rather than at the baseband level, because the
+   threshold above a 0.3 V channel lies a fixed 0.335 V above the grounded
+   one at every corner (within 1 mV). vsw is 0.466 V at tt, 0.533 V at
+   ss_cold, 0.472 V at ss_hot and 0.456 V at ff_cold.
+
+Design 3, the plan's converter and gate with the gates driven directly
+   The converter is a pair of 16 um by 0.36 um with an 8 um by 0.2 um
+   mirror and a 250 uA tail, then two inverters. The gate's single output
+   inverter (7 um and 8 um) drives the two switch gates. At ss_cold and at
+   ss_hot above 4.7 GHz the pulses never rose above the switch threshold
+   (tops of 0.58 to 0.66 V at ss_cold against a threshold of 0.74 V), so
+   the switches did not conduct. Every skew that kept the gap at ff_cold
+   left the ss pulse under the threshold, because the start path slows
+   about 1.8 times at ss against 1.5 times for the end path.
+
+The figures of the three designs (pulse path block testbench, schematic;
+``-`` where no pulse crossed the level):
+
+==========  =======  ==========  ==========  ==========  ==========  =======  ============
+design      corner   narrowest   gap at      gap at the  gate peak   on-res.  pulse path
+                     pulse (ps)  half swing  threshold   from t = 0  (ohm)    (mA)
+                                 (ps)        (ps)        (V)
+==========  =======  ==========  ==========  ==========  ==========  =======  ============
+1           tt       88.1        8.89        3.63        1.28        63.8     4.31 to 4.42
+1           ss       no pulses   -           -           -           -        1.5 to 1.6
+1           ff_cold  90.5        6.82        -2.01       1.36        32.3     6.03 to 6.21
+2 (chosen)  tt       84.97       12.35       4.62        1.343       38.4     6.11 to 6.45
+2 (chosen)  ss_cold  77.08       16.04       16.82       1.183       98.8     4.71 to 4.79
+2 (chosen)  ss_hot   79.79       16.78       16.56       1.163       111.5    4.66 to 4.80
+2 (chosen)  ff_cold  89.19       8.17        1.36        1.420       28.3     7.77 to 8.21
+3           tt       91.6        5.89        17.4        1.171       66.4     4.35 to 4.46
+3           ss       no pulses   -           -           0.93        > 1e4    2.8 to 3.0
+3           ff_cold  94.4        3.18        1.88        1.337       26.0     6.07 to 6.26
+==========  =======  ==========  ==========  ==========  ==========  =======  ============
+
+Each entry is the worst of 4.7, 4.9 and 5.1 GHz (the highest
+on-resistance, which comes at 5.1 GHz, where the gate tops are lowest). The rising edges' spread over
+eight samples at tt (``make pulse-mismatch``, each design with its own
+groups, degrees at 2.4 GHz, all groups on):
+
+==========================  =========  =================  =========
+group                       design 1   design 2 (chosen)  design 3
+==========================  =========  =================  =========
+cml_buf                     1.93       0.16               1.68
+converter input stage       1.62       1.69               1.24
+converter later stages      1.63       0.67               1.53
+trip_ref                               0.003
+pulse_and                   0.72       0.62               1.06
+coupling                    0.05       0.02
+all groups                  3.07       1.70               3.00
+==========================  =========  =================  =========
+
+In designs 1 and 3 each converter's pair decides at the crossing of its own
+buffer's two outputs, and conv_i and conv_ib use opposite crossings of the
+same pair, so a ``cml_buf`` offset moves the I and Ib rising edges the
+opposite way (1.9 degrees alone). In design 2 each phase is AC-coupled from
+one buffer output, and the buffer's offset does not reach the edges. Design
+2 is the only one that makes pulses at every corner on the schematic, so it
+was taken into the whole circuit. It misses the pulse path's current (6.1 to
+6.5 mA at tt against 4.4 mA, of which the gates take 2.63 mA and
+``cml_buf``, the converters, ``trip_ref`` and the ties 3.66 mA) and the edge
+spread (1.70 degrees against 0.58 for the converters and gates together),
+which the converter's input inverter dominates as in the second cut. A gate
+of 2.26 mA for four went to -3 ps of switch gap at ff_cold and 94 ohm at
+ss_cold, and was not kept.
+
+Design 2 in the whole circuit (not landed)
+   The core was drawn again for design 2: the new gate, the eight coupling
+   capacitors as one array of 11.1 um units in four columns between the
+   quads and the gates (with a dummy column at each end and Metal5 vss
+   between the columns), the rsil under each column, vsw up the axis to the
+   four resistors by equal paths, and the divider's I output brought out as
+   ``ref_p`` and ``ref_n`` with a dummy gate load on Q. DRC and LVS passed,
+   and the core grew to 111.0 by 324.7 um. The layout puts each pulse on the
+   capacitors' top plate, because the schematic's terminal order asks for
+   it. The design failed in three places, so the product keeps the second
+   cut's pulse path:
+
+   * On the extracted core the divider testbench (``signoff run`` of
+     ``signoff/qmod_core.toml``, 4.8 GHz) made no pulses at ss_hot. The four
+     phases swung only 0.21 to 1.12 V with 70% duty there (58% at ss_cold),
+     so the gate's inverted b input peaked at 0.67 V and never rose before
+     a's next rising edge. A gate of this form needs the end phase low for
+     longer than its inverter's delay before the start phase rises, which
+     limits the phases' duty to about 0.6 at ss. The pulse centres spread by
+     0.31 ps at tt, 0.72 ps at ss_cold and 0.24 ps at ff_cold.
+   * On the schematic at tt (tx testbench, ``signoff sim``) counter-IM3 read
+     -46.0 dBc after the deck's 10 ns of settling but -43.7 dBc after 20 ns,
+     past the -45 dBc limit, against -49.9 dBc at either settling time for
+     the second cut. Image rejection moved from 52.0 to 65.6 dBc and LO
+     leakage from -51.1 to -64.2 dBc, because the coupled gates' mean drifts
+     towards vsw with a time constant of about 2.4 ns (0.498 V at 6 ns,
+     0.469 V at 11.5 ns, vsw 0.466 V), so the settling rule also failed.
+   * Output power at ss_cold fell to -8.66 dBm on the schematic (-8.30 dBm
+     for the second cut extracted), and supply power read 18.60 mW.
+
+   Without the I-side stand-in, the dummy on Q alone put 0.78 degrees of
+   quadrature error on the divider at tt (0.034 degrees with a ``ref_dummy``
+   on each side, schematic, 4.9 GHz).
 
 Mismatch budget against the block runs
 --------------------------------------
@@ -406,23 +551,27 @@ offsets and the four pulses' common shift, from ``make pulse-mismatch``
 (``benches/pulse_mismatch.sp``, stand-in source of 0.19 V a side, schematic).
 1 degree is 1.16 ps at 2.4 GHz.
 
-=================================  =============  ===========  ====================
-error source                       budget (deg)   first cut    second cut (deg)
-=================================  =============  ===========  ====================
+=================================  =============  ===========  ====================  ===========
+error source                       budget (deg)   first cut    second cut (deg)      third cut
+=================================  =============  ===========  ====================  ===========
 clock pairs and lo_buf             0.2            0.16         0.32
 track and cross pairs              0.4            0.62         0.29 (0.17 and 0.25)
 divider tails and loads                                        0.13
-cml_buf (duty cycle only)          0                           0.26
-converter signal inverter          0.5            6.2          3.19
-converter stages after it          0.2                         0.81
-trip_ref (shared by all four)                                  0.16
-gate and buffer (pulse_and)        0.3            1.2          0.90
+cml_buf (duty cycle only)          0                           0.26                  0.16
+converter signal inverter          0.5            6.2          3.19                  1.69
+converter stages after it          0.2                         0.81                  0.67
+trip_ref (shared by all four)                                  0.16                  0.003
+gate and buffer (pulse_and)        0.3            1.2          0.90                  0.62
+gate coupling (switch_quad)                                                          0.02
 all divider groups together                       0.78         0.48
-all pulse-path groups together                                 2.78
-=================================  =============  ===========  ====================
+all pulse-path groups together                                 2.78                  1.70
+=================================  =============  ===========  ====================  ===========
 
 The signal inverter carries most of the pulse path's error, as the image
-rejection samples above show. With all pulse-path groups on, the smallest
+rejection samples above show. The third cut's column is design 2 of Pulse
+path, third cut, with the same converter as the second cut, measured at the
+switch gates behind the coupling. The cause of the converter's smaller
+share there was not isolated. With all pulse-path groups on, the smallest
 gap over the eight samples was 0.87 ps.
 
 Stale record in the mismatch script

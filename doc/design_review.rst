@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation. Each
 finding below was worked as a concrete failing case, fixed in the plan, and
 given a test or run that covers it. After the first transistor-level cut, the
-revised plan was reviewed again in the same way (DR-13 to DR-19). Severity is
+revised plan was reviewed again in the same way (DR-13 to DR-19), and after
+the model a third time (DR-20 to DR-24). Severity is
 S (serious: a limit or the function fails) or M (minor: margin or a budget is
 lost). Where the covering part is not built yet, the row says pending, and the
 item stands in ``signoff/pending``.
@@ -59,11 +60,13 @@ item stands in ``signoff/pending``.
      - S
      - ``order_ok`` needs 16 cycles after a fixed lock time with periods of
        2/f2lo within 2% and a swing floor. Every deck holding the divider
-       kicks the master latch with a .ic. ``ssb_margin_db`` reads -100 below
-       -30 dBm of wanted tone.
+       kicks the master latch with a 100 uA, 100 ps current pulse into i_p,
+       which leaves the coupling capacitors downstream at their operating
+       point. ``ssb_margin_db`` reads -100 below -30 dBm of wanted tone.
      - ``divider_order`` at every corner and frequency,
        ``tests/test_phases.py`` (flat outputs, late start and low swing read
-       0), and the planted fault ``slave_not_inverted``.
+       0), and the planted fault ``slave_not_inverted`` in
+       ``signoff/qmod_crossed.toml``, run at ss_bcs_cold.
    * - DR-6
      - A start-up row passes a reference stuck at zero current, and a
        start-up branch that acts only on a supply edge leaves every other
@@ -74,8 +77,8 @@ item stands in ``signoff/pending``.
        no value, the start-up branch conducts whenever the reference carries
        no current, and a ramp of 0 starts from the operating point.
      - ``bias_startup`` at ramps of 0, 10 ns and 100 us at every corner,
-       ``tests/test_settle.py``. A planted fault that removes the start-up
-       branch is pending.
+       ``tests/test_settle.py``, and the planted fault ``no_startup_branch``
+       in ``signoff/qmod.toml``.
    * - DR-7
      - 0.25 degrees of clock-pair error needs 1.7 mV of offset per device, so
        W·L of 5 um² and L of 0.25 um. Each buffer side then drives about
@@ -223,6 +226,76 @@ item stands in ``signoff/pending``.
        run without the two-tone run, and the crossed corners run once
        outside CI.
      - The CI time recorded at each landing (``doc/design_notes.rst``).
+   * - DR-20
+     - A coupled switch gate that starts from rest (power-up, a late LO, or
+       t = 0 of a testbench) is lifted to vsw + k·A by its first pulse,
+       before the rsil restores its average. At ff_cold with vsw = 0.65 V,
+       k = 0.8 and A = 1.32 V that is 1.71 V across a 2.24 nm oxide for
+       about 2.6 ns.
+     - S
+     - vsw comes from a replica of the switch threshold, about 0.45 V at
+       ff_cold, so that vsw + k·A stays at or under 1.5 V there.
+     - ``switch_gate_max_v``, read from t = 0 on the divider testbench at
+       every corner and frequency. The row is in place on the second cut's
+       directly driven gates; the coupled gates were built and drawn but not
+       landed (see Pulse path, third cut, in ``doc/design_notes.rst``), so
+       the fix is pending.
+   * - DR-21
+     - A switched-capacitor reference clocked from the pulses does not
+       settle at ss. A 2 µm tap on a pulse is above threshold for about
+       45 ps at ss_hot, so a 90 fF capacitor keeps about 60% of its charge
+       and R = 1/(f·C) grows 4.4 times, and the driver's gm falls about
+       13 dB at ss alone. The start-up testbench, run with the LO off, does
+       not see it.
+     - S
+     - ``gm_ref`` is clocked at f_LO/4 from a CML divide-by-4 on the
+       divider's I output (``ref_p``, ``ref_n``, with an equal dummy load on
+       Q), through its own converter and non-overlap gate, and the start-up
+       testbench adds a late LO.
+     - Pending until ``gm_ref`` is built: a block run of the driver's gm at
+       every corner, the start-up testbench with the LO started late, and
+       ``output_power`` at every corner.
+   * - DR-22
+     - The converter pair's offset was taken for one device. 8 µm by
+       0.2 µm gives 3.1 mV a device but 4.4 mV for the pair, which over
+       4 mV/ps is 0.94° an edge against 0.5°, and all eight mismatch samples
+       pass in about 78 of 100 seed sets instead of 98. The first inverter,
+       switching on the pair's slow output, adds 0.4 to 0.7°.
+     - S
+     - About 5.8 µm² a device and at least 10 mV/ps of slew into the first
+       inverter.
+     - The block mismatch run of the rising edges (``make pulse-mismatch``)
+       and ``image_rejection_mismatch``. Pending: the plan's converter was
+       built twice (5.8 um2 a device) and made no pulse at ss either time,
+       with 3.0 to 3.1 degrees of rising-edge spread at tt (``make
+       pulse-mismatch``).
+   * - DR-23
+     - The clocked reference and the coupled gates start far from their
+       working points. At the operating point the switched capacitor is
+       open, so ``gm_ref`` sits on its bleed and the driver's gates start
+       about 0.2 V low, which takes about 30 ns to settle within 0.05 dB.
+       20 to 50 ns more settling in 36 two-tone runs would take CI to 190 to
+       255 CPU minutes.
+     - S
+     - Every slow bias node starts at its working point, from the deck's
+       start values or from a short run in the same ngspice session, and the
+       tx settling rule is measured again.
+     - The settling comparison in ``doc/design_notes.rst`` and the CI time
+       recorded at each landing. Pending: with coupled gates the tx
+       testbench moved counter-IM3 by 2.3 dB between 10 and 20 ns of
+       settling, because the gates' mean settles towards vsw with about
+       2.4 ns (schematic, tt).
+   * - DR-24
+     - A coupled switch can conduct longer than a quarter. A switch held
+       above its threshold for 99.5 ps of a 98 ps quarter at ss_cold, and
+       with the channel at 0.2 V the threshold is 0.1 V lower, so at
+       12 mV/ps each end of the on-time moves about 8 ps and neighbouring
+       switches overlap by about 17 ps, tying an I pin to a Q pin.
+     - M
+     - The gap at the switch threshold, with the channel at 0.2 V, is a row
+       of its own and must not be negative.
+     - ``switch_gap`` on the divider testbench at every corner and
+       frequency, in place on the second cut's directly driven gates.
 
 The reviewers also checked and found no fault in two points: mismatch rows run
 at the typical corner only (24 whole-circuit runs for tx and model, not 72),
