@@ -745,9 +745,15 @@ Common-mode settling of the gate bias
    0.63 mA. The two gate bias resistors now hang on their own line, driven
    from ibias by a flipped voltage follower of PMOS devices (16 um,
    L = 0.13 um, a level shift matched to the follower, 1 um by 1 um sinks, a
-   16 um shunt and an rppd pull-up of about 8 kohm, which does not fall with
-   rsil at ss_hot). The mirror input devices grew from 5.45 to 7.1 um, so
-   vdd_rf stays at about 4.0 to 4.1 mA at tt with the pull-up. Three sizings
+   16 um shunt and a pull-up of about 8 kohm). The pull-up was first an
+   rppd resistor, chosen because it does not fall with rsil at ss_hot. The
+   specification allows rsil only, so it is now an rsil of 557 um. In an
+   operating point of the bias cell and the driver (``signoff sim``,
+   schematic) the shunt then carries 65, 39, 38 and 108 uA at tt, ss_cold,
+   ss_hot and ff_cold (63, 32, 46 and 82 uA with rppd), with the line within
+   2 mV of its rppd value at every corner. The mirror input devices grew
+   from 5.45 to 7.1 um, so vdd_rf stays at about 4.0 to 4.1 mA at tt with
+   the pull-up. Three sizings
    failed first (block testbench of the switch quads, driver, balun and bias
    cell, outside the repository, schematic):
 

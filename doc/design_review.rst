@@ -182,8 +182,9 @@ item stands in ``signoff/pending``.
        15.6 mW, and a reference share whose gm does not follow rsil held in
        reserve.
      - ``counter_im3``, ``output_power``, and the project's own row
-       ``driver_vds_max`` (largest drain-source voltage of a driver device
-       over the two-tone window, at most 1.5 V at every corner).
+       ``driver_vds_max`` (largest drain-source or gate-terminal voltage of
+       a driver device over the two-tone window, at most 1.5 V at every
+       corner, with the drains' peak printed beside it).
    * - DR-16
      - One Q pulse buffer at half width moves the p90 edge, and a model that
        reads that edge from its short runs predicts the same image rejection
