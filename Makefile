@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORE_CELLS := lo_buf cml_latch cml_buf trip_ref cml2cmos cross_couple cross_couple_weak pulse_and switch_quad
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout
 
-.PHONY: all netlist layout layout-png plots model tx check test signoff crossed pulse-mismatch mismatch clean
+.PHONY: all netlist layout layout-png plots model tx check test signoff crossed pulse-mismatch pulse-path mismatch clean
 .DELETE_ON_ERROR:
 
 all: tx
@@ -75,6 +75,12 @@ check: netlist layout model test signoff
 # Block mismatch of the pulse edges, outside CI
 pulse-mismatch: netlist
 	$(PYTHON) tools/pulse_mismatch.py --jobs $(JOBS)
+
+# Pulse path block testbench on the schematic, outside CI
+PULSE_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
+pulse-path: netlist
+	signoff sim signoff/sweeps/pulse_path.toml pulse_path --schematic --corner $(PULSE_CORNERS) \
+	  --samples 0 --at f2lo=4.7e9,4.9e9,5.1e9 -j $(JOBS) --out $(BUILD)/pulse_path
 
 # Model figures over 100 mismatch samples at tt, outside CI
 mismatch: netlist layout model
