@@ -460,6 +460,10 @@ design      corner   narrowest   gap at      gap at the  gate peak   on-res.  pu
                      pulse (ps)  half swing  threshold   from t = 0  (ohm)    (mA)
                                  (ps)        (ps)        (V)
 ==========  =======  ==========  ==========  ==========  ==========  =======  ============
+second cut  tt       85.78       9.64        12.02       1.283       33.0     6.98 to 7.35
+second cut  ss_cold  86.94       -12.03      4.23        1.181       191.4    5.08 to 5.74
+second cut  ss_hot   no pulses   -           -           -           -        -
+second cut  ff_cold  93.86       3.54        2.31        1.397       22.7     8.81 to 9.35
 1           tt       88.1        8.89        3.63        1.28        63.8     4.31 to 4.42
 1           ss       no pulses   -           -           -           -        1.5 to 1.6
 1           ff_cold  90.5        6.82        -2.01       1.36        32.3     6.03 to 6.21
@@ -473,7 +477,11 @@ design      corner   narrowest   gap at      gap at the  gate peak   on-res.  pu
 ==========  =======  ==========  ==========  ==========  ==========  =======  ============
 
 Each entry is the worst of 4.7, 4.9 and 5.1 GHz (the highest
-on-resistance, which comes at 5.1 GHz, where the gate tops are lowest). The rising edges' spread over
+on-resistance, which comes at 5.1 GHz for the three designs, where their
+gate tops are lowest). The second cut, which stays in the product, was run
+on the same testbench afterwards (``make pulse-path``, schematic): on this
+testbench's schematic divider it makes no pulse at ss_hot, while the whole
+circuit with the extracted core still does (see the README). The rising edges' spread over
 eight samples at tt (``make pulse-mismatch``, each design with its own
 groups, degrees at 2.4 GHz, all groups on):
 
@@ -536,6 +544,78 @@ Design 2 in the whole circuit (not landed)
    Without the I-side stand-in, the dummy on Q alone put 0.78 degrees of
    quadrature error on the divider at tt (0.034 degrees with a ``ref_dummy``
    on each side, schematic, 4.9 GHz).
+
+   The cause at ss_hot was traced on the extracted core (``signoff sim``,
+   4.8 GHz). The smaller divider swing there (0.75 to 0.92 V against 0.69 to
+   0.98 V on the schematic) and the wiring on the converters' decision and
+   gate nodes leave the decision node swinging 0.29 to 0.83 V like a sine,
+   with 52% duty but a mean of 0.56 V, above the 0.538 V trip point of the
+   next inverter (4 um and 8 um). That inverter then drives the 10 um and
+   20 um stage only weakly, and the phases run at 70 to 72% duty. Resizing
+   it centres the duty but shows how steep the dependence is (extracted
+   core, ss_hot, 4.8 GHz):
+
+   ====================================  ==========  ===========  ============  ==========
+   next inverter (NMOS, PMOS)            gap (ps)    switch gap   centre        phase duty
+                                                     (ps)         spread (ps)
+   ====================================  ==========  ===========  ============  ==========
+   4 um, 8 um (as drawn)                 -253.2      none         244.3         70 to 72%
+   4 um, 10 um                           28.0        34.5         1.93          61 to 62%
+   3.5 um, 10 um                         22.4        28.2         4.48          50 to 52%
+   ====================================  ==========  ===========  ============  ==========
+
+   In a block testbench driven by the extracted divider waveform the duty
+   went from 25% to 100% for changes of a few tenths of a micron, so
+   mismatch would move it too. The redrawn core's divider also stopped at
+   ss_hot and 5.1 GHz (0.14 Vpp, a period 31% off), after its data tracks
+   were run edge to edge to reach the ``ref_p`` and ``ref_n`` pins. A lasting
+   fix needs more swing at the decision node, not a trip point centred for
+   one corner.
+
+   Counter-IM3 was traced on the schematic at tt (two-tone run only,
+   trapezoidal at 4 ps, one change a run, read at 10 and 20 ns of
+   settling). The coupling is not the cause. Design 2's gate gives pulses
+   that top out lower (1.14 V at the coupled gates, 1.12 V driven directly,
+   against 1.26 V in the second cut) with about half the edge rate, so the
+   baseband steers the switches' conduction and puts a common mode near
+   2·LO on the summing node, which the driver's input pair, having no tail,
+   mixes with the wanted tone into LO minus three times the baseband:
+
+   ==========================================  =============  =====  ==============
+   run                                         counter-IM3    pout   common mode at
+                                               10 / 20 ns     (dBm)  2LO - 2fbb
+                                               (dBc)                 (mV)
+   ==========================================  =============  =====  ==============
+   design 2 as built                           -46.0 / -43.7  -5.67  1.74
+   second cut                                  -49.8 / -49.8  -5.15  0.78
+   design 2's gate driving the gates directly  -43.0 / -43.0  -6.20  1.57
+   ideal vsw at 0.498 V                        -44.9 / -44.8  -5.40
+   coupling capacitors doubled                 - / -44.8      -5.47  1.72
+   gate's output inverter twice as wide        - / -46.8      -5.42  1.28
+   ideal trap at 3·LO across the summing node  -43.6 / -42.4  -6.71  1.93
+   ideal common-mode trap at 2·LO              -65.1 / -59.8  -6.14  0.19
+   ==========================================  =============  =====  ==============
+
+   The vsw line settles with about 6 ns (0.469 V at 10 ns, 0.453 V at the
+   end), which is why the 10 ns figure flatters the design. The switch
+   width alone does not mend counter-IM3 (20 ns of settling, capacitors
+   scaled with the gates):
+
+   ========  ===========================  ===========================
+   switch    tt: counter-IM3, pout        ss_cold: counter-IM3, pout
+   ========  ===========================  ===========================
+   24 um     -43.64 dBc, -5.54 dBm        -37.33 dBc, -8.11 dBm
+   32 um     -43.69 dBc, -5.67 dBm        -36.19 dBc, -8.72 dBm
+   40 um     -43.28 dBc, -5.92 dBm        -35.14 dBc, -9.60 dBm
+   ========  ===========================  ===========================
+
+   24 um switches with a common-mode trap at the driver's inputs (40 fF
+   from each input to a 13.96 nH coil of Q = 10 to vss) read -56.68 dBc and
+   -5.93 dBm at tt and -53.30 dBc and -8.71 dBm at ss_cold (schematic, not
+   run at ss_hot, ff_cold or over mismatch). The trap is a third inductor,
+   which the plan does not hold, and its tuning moves with the corner, so it
+   was not taken. A tail on the driver's input pair, or gates that give
+   full-swing pulses, would attack the same common mode.
 
 Mismatch budget against the block runs
 --------------------------------------
