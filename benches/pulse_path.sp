@@ -69,8 +69,8 @@ wrdata pulse_path.dat i_p i_n q_p q_n p0 p90 p180 p270 sum_p sum_n bbi_p bbi_n b
 * Replica sweep, current per square
 dc vgate 0 1.8 2m
 let vg = v(gate_rep)
-let ithr = -i(vthr_s) / $&wl_run
-let ion = -i(von_s)
+let ithr = abs(i(vthr_s)) / $&wl_run
+let ion = abs(i(von_s))
 wrdata replica.dat vg ithr ion
 .endc
 .end

@@ -5,8 +5,9 @@ qmod is a 2.4 GHz direct-conversion quadrature modulator for the radio of a
 body-worn patch monitor, in IHP SG13G2 on sg13_lv devices at 1.2 V. It
 upconverts a differential I/Q baseband to the 2.400 to 2.4835 GHz band with
 a 25% duty-cycle passive voltage-mode mixer and delivers about -5.5 dBm into
-50 ohm at the typical corner (the figures of this sheet are from the CI run
-of d9bf810 with the core extracted, or from the model where it says so). Its image rejection is 33 dBc or more,
+50 ohm at the typical corner (the row table of this sheet is from the CI
+run of 72a5697 and its plots and budget from that of d9bf810, with the core
+extracted, or from the model where it says so). Its image rejection is 33 dBc or more,
 untrimmed, at every corner, but not yet over mismatch, where one of the
 eight sign-off samples and 20 of the model's 100 fall below it. Its LO
 leakage is -45 dBc or lower before trim at every corner and sample. A 6-bit offset trim on each baseband path lets a later calibration
@@ -82,43 +83,51 @@ Performance
 -----------
 
 The table gives every row of the sign-off at every corner, from the CI run
-of d9bf810 (``signoff run`` of each configuration, which ``make check``
-makes). In the view column, extracted means the core simulated from its
+of 72a5697 (``signoff run`` of each configuration, which ``make check``
+makes). The plots and the error budget below come from the earlier CI run of
+d9bf810, on the same circuit but for the driver's pull-up, which is now
+rsil in place of rppd. In the view column, extracted means the core simulated from its
 Magic extraction with the driver, balun, bias cell and trim DAC from their
 schematics, schematic means the start-up testbench, which holds the bias
-cell and the divider from their schematics, and model means the model built
+cell, the divider and the pulse path from their schematics, and model means the model built
 from the parameter run of the same ngspice session on the extracted core.
 The divider rows take the worst of 4.7, 4.9 and 5.1 GHz, and the start-up
 row the worst of the three supply ramps. A row marked no stands in
 ``signoff/pending`` with its reason.
 
-===================================  ====================================  ================  =======  ======================  =======  ===========  ===================
-Row                                  Limit                                 tt                ss_cold  ss_hot                  ff_cold  Met          View
-===================================  ====================================  ================  =======  ======================  =======  ===========  ===================
-function_typical (SSB margin)        at least 20 dB at tt                  50.62                                                       yes          extracted
-function (SSB margin)                at least 20 dB                        50.62             36.83    41.26                   41.97    yes          extracted
-image_rejection                      at least 33 dBc                       65.46             37.63    45.18                   71.90    yes          extracted
-image_rejection_mismatch             at least 33 dBc, 8 samples            29.92 to 48.43                                              no           extracted
-image_rejection_stretch              at least 40 dBc, 8 samples (stretch)  29.92 to 48.43                                              stretch, no  extracted
-lo_leakage                           at most -30 dBc                       -55.49            -47.52   -48.88                  -55.11   yes          extracted
-lo_leakage_mismatch                  at most -30 dBc, 8 samples            -54.46 to -45.76                                            yes          extracted
-counter_im3                          at most -45 dBc at tt                 -50.62                                                      yes          extracted
-output_power                         at least -6 dBm                       -5.51             -8.30    -8.49                   -3.06    no           extracted
-supply_power                         at most 17 mW at tt                   19.54                                                       no           extracted
-divider_order                        1 at 4.7, 4.9, 5.1 GHz                1                 1        1                       1        yes          extracted
-bias_startup                         at most 1000 ns                       37.7              52.8     56.2                    23.9     yes          schematic
-model_agreement                      at most 2 dB                          0.90              0.10     1.11                    1.41     yes          model and extracted
-model_agreement_mismatch             at most 2 dB, 8 samples               0.03 to 0.58                                                yes          model and extracted
-pulse_gap                            at least 0 ps (own row)               8.5               -47.8    -44.3, none at 5.1 GHz  3.5      no           extracted
-driver_vds_max                       at most 1.5 V (own row)               1.06              0.96     0.88                    1.29     yes          extracted
-model_band_irr                       at least 33 dBc at tt (own row)       65.32                                                       yes          model
-trim_full_scale                      at least -30 dBc at ss_hot (own row)                             -29.51                           yes          model
-pulse_centre_spread                  at most 0.35 ps (qmod_core)           0.196             1.503    2.366                   0.107    no           extracted
-divider_order, ss with bcs passives  1 at ss_bcs_cold (qmod_crossed)       1 (ss_bcs_cold)                                             yes          extracted
-===================================  ====================================  ================  =======  ======================  =======  ===========  ===================
+===================================  ====================================  ================  =======  =======================  =======  ===========  ===================
+Row                                  Limit                                 tt                ss_cold  ss_hot                   ff_cold  Met          View
+===================================  ====================================  ================  =======  =======================  =======  ===========  ===================
+function_typical (SSB margin)        at least 20 dB at tt                  50.74                                                        yes          extracted
+function (SSB margin)                at least 20 dB                        50.74             36.98    41.38                    41.85    yes          extracted
+image_rejection                      at least 33 dBc                       65.51             37.68    45.22                    71.82    yes          extracted
+image_rejection_mismatch             at least 33 dBc, 8 samples            29.97 to 48.51                                               no           extracted
+image_rejection_stretch              at least 40 dBc, 8 samples (stretch)  29.97 to 48.51                                               stretch, no  extracted
+lo_leakage                           at most -30 dBc                       -55.50            -47.63   -48.96                   -55.10   yes          extracted
+lo_leakage_mismatch                  at most -30 dBc, 8 samples            -54.50 to -45.87                                             yes          extracted
+counter_im3                          at most -45 dBc at tt                 -50.74                                                       yes          extracted
+output_power                         at least -6 dBm                       -5.50             -8.24    -8.56                    -2.98    no           extracted
+supply_power                         at most 17 mW at tt                   19.56                                                        no           extracted
+divider_order                        1 at 4.7, 4.9, 5.1 GHz                1                 1        1                        1        yes          extracted
+bias_startup                         at most 1000 ns                       37.7              52.8     56.3                     23.9     yes          schematic
+model_agreement                      at most 2 dB                          0.93              0.12     1.10                     0.53     yes          model and extracted
+model_agreement_mismatch             at most 2 dB, 8 samples               0.03 to 0.62                                                 yes          model and extracted
+pulse_gap                            at least 0 ps (own row)               8.15              -47.38   -143.99                  3.34     no           extracted
+switch_gap                           at least 0 ps (own row)               10.92             -30.89   -32.49, none at 5.1 GHz  2.10     no           extracted
+switch_gate_max_v                    at most 1.5 V (own row)               1.27              1.17     1.15                     1.38     yes          extracted
+driver_vds_max                       at most 1.5 V (own row)               1.20              1.08     1.08                     1.32     yes          extracted
+model_band_irr                       at least 33 dBc at tt (own row)       65.41                                                        yes          model
+trim_full_scale                      at least -30 dBc at ss_hot (own row)                             -29.51                            yes          model
+pulse_centre_spread                  at most 0.35 ps (qmod_core)           0.196             1.503    2.366                    0.108    no           extracted
+divider_order, ss with bcs passives  1 at ss_bcs_cold (qmod_crossed)       1 (ss_bcs_cold)                                              yes          extracted
+===================================  ====================================  ================  =======  =======================  =======  ===========  ===================
 
-At ss_hot and 5.1 GHz the pulses are no longer four clean quarters, so the
-divider testbench prints no gap there.
+At ss_hot and 5.1 GHz the pulses are no longer four clean quarters, and
+they never cross the switch threshold apart, so switch_gap prints no value
+there. driver_vds_max is the largest drain-source or gate-terminal voltage
+of a driver device, set by the cascode's gate at vdd_rf against the bulk,
+while the drains peak at 1.69, 1.41, 1.39 and 2.04 V at tt, ss_cold,
+ss_hot and ff_cold.
 
 The plots below were made by ``make plots`` from the tx runs of the same CI
 run. The spectrum and the corners are the transistors' two-tone runs, and
@@ -238,11 +247,12 @@ Open items
 These rows and items are open, each with its reason and its recorded
 attempts in ``signoff/pending`` and ``doc/design_notes.rst``:
 
-* image rejection over mismatch (one sample of eight at 29.9 dBc), from the
+* image rejection over mismatch (one sample of eight at 29.97 dBc), from the
   converters' edge mismatch
-* output power at ss_cold and ss_hot (-8.3 and -8.5 dBm against -6 dBm)
-* supply power at tt (19.54 mW against 17 mW)
-* the pulse gap at ss_cold and ss_hot, where the pulses overlap
+* output power at ss_cold and ss_hot (-8.24 and -8.56 dBm against -6 dBm)
+* supply power at tt (19.56 mW against 17 mW)
+* the pulse gap and the gap at the switch threshold at ss_cold and ss_hot,
+  where the pulses overlap
 * the pulse centre spread of the drawn core at ss
 * the planted faults on the model's band row and on the core's layout, which
   their rows cannot judge yet

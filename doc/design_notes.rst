@@ -536,8 +536,9 @@ Design 2 in the whole circuit (not landed)
      past the -45 dBc limit, against -49.9 dBc at either settling time for
      the second cut. Image rejection moved from 52.0 to 65.6 dBc and LO
      leakage from -51.1 to -64.2 dBc, because the coupled gates' mean drifts
-     towards vsw with a time constant of about 2.4 ns (0.498 V at 6 ns,
-     0.469 V at 11.5 ns, vsw 0.466 V), so the settling rule also failed.
+     with the vsw line, which settles with about 6 ns (the gates' mean
+     0.498 V at 6 ns and 0.469 V at 11.5 ns, vsw 0.453 V at the end), so the
+     settling rule also failed.
    * Output power at ss_cold fell to -8.66 dBm on the schematic (-8.30 dBm
      for the second cut extracted), and supply power read 18.60 mW.
 
@@ -1433,6 +1434,27 @@ Model: CI
    here, and both sit at the 200 CPU minutes that a machine of two cores
    allows.
 
+
+Switch rows and start-up loads: CI
+   ``.ci/run`` on a fresh clone of 72a5697, with an empty HOME and nothing
+   else on the machine, took 42.5 minutes on eight cores and 223.6 CPU
+   minutes (user and system time of the shell), and ended with exit 0: SIGNOFF
+   OPEN for ``qmod.toml`` (14 of 19 rows met, the rest and the Q buffer
+   fault in ``signoff/pending``), SIGNOFF OPEN for ``qmod_core.toml`` (DRC,
+   LVS and extraction passed, the centre spread pending) and SIGNOFF PASS for
+   ``qmod_crossed.toml``. That is 18.6 CPU minutes more than the run of
+   67012b1 and above the 200 CPU minutes that a machine of two cores allows.
+   The start-up testbench now holds the pulse path, which doubled each of
+   its runs (13 to 26 CPU seconds at tt, ``signoff sim``), and a divider run
+   with the switch readings took the same 3.3 CPU minutes as before.
+   The tx sessions at tt (the two-tone session and the model row's) took
+   18.0 CPU minutes on e9c0fe3 and 17.8 on 72a5697, run side by side. The
+   start-up runs account for about 5 of the 18.6 CPU minutes, and the rest
+   was not traced to a bench. The CI is over its budget of about 200 CPU
+   minutes by 12%, which is not mended in this landing. An earlier run of
+   the same CI on f83d34a, with
+   other simulations on the machine, took 56.0 minutes and 235.4 CPU
+   minutes.
 
 First cut
    One whole-circuit tx run (73 ns at steps of 1 ps or less) took 15 CPU

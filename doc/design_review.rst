@@ -284,8 +284,8 @@ item stands in ``signoff/pending``.
      - The settling comparison in ``doc/design_notes.rst`` and the CI time
        recorded at each landing. Pending: with coupled gates the tx
        testbench moved counter-IM3 by 2.3 dB between 10 and 20 ns of
-       settling, because the gates' mean settles towards vsw with about
-       2.4 ns (schematic, tt).
+       settling, because the vsw line settles with about 6 ns (schematic,
+       tt).
    * - DR-24
      - A coupled switch can conduct longer than a quarter. A switch held
        above its threshold for 99.5 ps of a 98 ps quarter at ss_cold, and

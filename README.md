@@ -27,49 +27,59 @@ This is the second cut of every block at the transistor level, with the
 core (divider, pulse generator and both switch quads) drawn in `layout/`
 and extracted, and the real-number model of the whole modulator in
 `model/`. Every figure below comes from `signoff run` in the CI run of
-commit d9bf810 (the run that `make check` makes), with the core
+commit 72a5697 (the run that `make check` makes), with the core
 simulated from its Magic extraction (every finger a device, wiring
 capacitance, no wire resistance) and the driver, balun, bias cell and trim
 DAC from their schematics. The tx figures come from one whole-circuit
 session a corner at a 2xLO of 4.8 GHz, the mismatch rows from eight
 fixed-seed samples at tt, and the divider rows from 4.7, 4.9 and 5.1 GHz.
-The start-up rows simulate the bias cell with the divider from the
-schematics. Rows marked model come from the model, whose parameters the tx
+The start-up rows simulate the bias cell with the divider and the pulse
+path from the schematics. Rows marked model come from the model, whose parameters the tx
 session reads from its own parameter run on the extracted core. A row that
 is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Met | View |
 |---|---|---|---|---|---|---|---|
-| function_typical (SSB margin) | at least 20 dB at tt | 50.62 |  |  |  | yes | extracted |
-| function (SSB margin) | at least 20 dB | 50.62 | 36.83 | 41.26 | 41.97 | yes | extracted |
-| image_rejection | at least 33 dBc | 65.46 | 37.63 | 45.18 | 71.90 | yes | extracted |
-| image_rejection_mismatch | at least 33 dBc, 8 samples | 29.92 to 48.43 |  |  |  | no | extracted |
-| image_rejection_stretch | at least 40 dBc, 8 samples (stretch) | 29.92 to 48.43 |  |  |  | stretch, no | extracted |
-| lo_leakage | at most -30 dBc | -55.49 | -47.52 | -48.88 | -55.11 | yes | extracted |
-| lo_leakage_mismatch | at most -30 dBc, 8 samples | -54.46 to -45.76 |  |  |  | yes | extracted |
-| counter_im3 | at most -45 dBc at tt | -50.62 |  |  |  | yes | extracted |
-| output_power | at least -6 dBm | -5.51 | -8.30 | -8.49 | -3.06 | no | extracted |
-| supply_power | at most 17 mW at tt | 19.54 |  |  |  | no | extracted |
+| function_typical (SSB margin) | at least 20 dB at tt | 50.74 |  |  |  | yes | extracted |
+| function (SSB margin) | at least 20 dB | 50.74 | 36.98 | 41.38 | 41.85 | yes | extracted |
+| image_rejection | at least 33 dBc | 65.51 | 37.68 | 45.22 | 71.82 | yes | extracted |
+| image_rejection_mismatch | at least 33 dBc, 8 samples | 29.97 to 48.51 |  |  |  | no | extracted |
+| image_rejection_stretch | at least 40 dBc, 8 samples (stretch) | 29.97 to 48.51 |  |  |  | stretch, no | extracted |
+| lo_leakage | at most -30 dBc | -55.50 | -47.63 | -48.96 | -55.10 | yes | extracted |
+| lo_leakage_mismatch | at most -30 dBc, 8 samples | -54.50 to -45.87 |  |  |  | yes | extracted |
+| counter_im3 | at most -45 dBc at tt | -50.74 |  |  |  | yes | extracted |
+| output_power | at least -6 dBm | -5.50 | -8.24 | -8.56 | -2.98 | no | extracted |
+| supply_power | at most 17 mW at tt | 19.56 |  |  |  | no | extracted |
 | divider_order | 1 at 4.7, 4.9, 5.1 GHz | 1 | 1 | 1 | 1 | yes | extracted |
-| bias_startup | at most 1000 ns | 37.7 | 52.8 | 56.2 | 23.9 | yes | schematic |
-| model_agreement | at most 2 dB | 0.90 | 0.10 | 1.11 | 1.41 | yes | model and extracted |
-| model_agreement_mismatch | at most 2 dB, 8 samples | 0.03 to 0.58 |  |  |  | yes | model and extracted |
-| pulse_gap | at least 0 ps (own row) | 8.5 | -47.8 | -44.3, none at 5.1 GHz | 3.5 | no | extracted |
-| driver_vds_max | at most 1.5 V (own row) | 1.06 | 0.96 | 0.88 | 1.29 | yes | extracted |
-| model_band_irr | at least 33 dBc at tt (own row) | 65.32 |  |  |  | yes | model |
+| bias_startup | at most 1000 ns | 37.7 | 52.8 | 56.3 | 23.9 | yes | schematic |
+| model_agreement | at most 2 dB | 0.93 | 0.12 | 1.10 | 0.53 | yes | model and extracted |
+| model_agreement_mismatch | at most 2 dB, 8 samples | 0.03 to 0.62 |  |  |  | yes | model and extracted |
+| pulse_gap | at least 0 ps (own row) | 8.15 | -47.38 | -143.99 | 3.34 | no | extracted |
+| switch_gap | at least 0 ps (own row) | 10.92 | -30.89 | -32.49, none at 5.1 GHz | 2.10 | no | extracted |
+| switch_gate_max_v | at most 1.5 V (own row) | 1.27 | 1.17 | 1.15 | 1.38 | yes | extracted |
+| driver_vds_max | at most 1.5 V (own row) | 1.20 | 1.08 | 1.08 | 1.32 | yes | extracted |
+| model_band_irr | at least 33 dBc at tt (own row) | 65.41 |  |  |  | yes | model |
 | trim_full_scale | at least -30 dBc at ss_hot (own row) |  |  | -29.51 |  | yes | model |
-| pulse_centre_spread | at most 0.35 ps (qmod_core) | 0.196 | 1.503 | 2.366 | 0.107 | no | extracted |
+| pulse_centre_spread | at most 0.35 ps (qmod_core) | 0.196 | 1.503 | 2.366 | 0.108 | no | extracted |
 | divider_order, ss with bcs passives | 1 at ss_bcs_cold (qmod_crossed) | 1 (ss_bcs_cold) |  |  |  | yes | extracted |
 
 The model agrees with the transistors' two-tone run within
-1.41 dB at every corner and sample. It reads the path gains at
+1.10 dB at every corner and sample. driver_vds_max is the largest
+drain-source or gate-terminal voltage of a driver device, which the
+cascode's gate at vdd_rf sets against the bulk, while the drains peak at
+1.69, 1.41, 1.39 and 2.04 V at tt, ss_cold, ss_hot and ff_cold. It reads the path gains at
 rf_out, because a mismatch sample's driver and tank treat I and Q
 differently by up to several dB of image rejection, which gains read at the
 summing node miss. `doc/datasheet.rst` gives the error budget that the
 model splits by block, the 100-sample mismatch record and the plots.
 
-At ss_hot and 5.1 GHz the pulses are no longer four clean quarters, so the
-pulse timing there prints no gap. `signoff/qmod_crossed.toml` adds one
+The divider testbench also reads the switch gates from t = 0, so that the
+first pulse after rest counts, for the largest voltage from a gate to vss or
+to a channel (switch_gate_max_v), and the gap between two switches' on-times
+at their threshold with the channel at 0.2 V (switch_gap), taken from a
+replica switch swept in the same deck. At ss_hot and 5.1 GHz the pulses are
+no clean quarters and never cross the switch threshold as four separate
+pulses, so switch_gap prints nothing there. `signoff/qmod_crossed.toml` adds one
 crossed corner, ss devices with bcs passives at 1.08 V and -20 C, where the
 divider once stopped. Its row divider_order holds there at 4.7, 4.9 and
 5.1 GHz with the core extracted, and its planted fault `slave_not_inverted`
@@ -96,7 +106,13 @@ The pulse path is slow at 1.08 V with ss models. At ss_cold and ss_hot the
 pulses overlap at 4.9 and 5.1 GHz, and output power falls to about
 -8.5 dBm. The converters' threshold mismatch spreads image rejection below
 the limit in one of the eight samples, and the pulse path draws about 7.7 mA
-against the 4.1 mA planned, which takes supply power to 19.54 mW.
+against the 4.1 mA planned, which takes supply power to 19.56 mW.
+A third cut, with every pulse timed from two rising edges and the switch
+gates AC-coupled to a bias that follows their threshold, was built in three
+designs side by side on the pulse path testbench, and the one that made
+pulses at every corner on the schematic was drawn. It is not in the
+product: on its extracted core it made no pulses at ss_hot, and on the
+schematic its counter-IM3 at tt read -43.7 dBc once settled.
 `doc/design_notes.rst` gives each failure with its cause and the attempts
 made, and `doc/design_review.rst` the review of the plan with the test that
 covers each finding.
@@ -148,6 +164,7 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make test` | the unit tests of the measurement scripts and the model alone |
 | `make crossed` | the divider and start-up testbenches at the crossed corners, outside CI: ss with bcs passives at 1.08 V and -20 C, ff with wcs passives at 1.08 V and 85 C, sf and fs at 1.08 V and -20 C and 85 C, and tt at 1.2 V with wcs and with bcs passives |
 | `make pulse-mismatch` | the block mismatch run of the pulse edges at the switch gates, one device group at a time, outside CI |
+| `make pulse-path` | the pulse path testbench (the divider driving `pulsegen` on its own supply into both quads and the driver's input) at four corners and 4.7, 4.9 and 5.1 GHz on the schematic, outside CI |
 | `make mismatch` | the model's image rejection and LO leakage over 100 mismatch samples at tt, each from its own parameter run on the transistors (`signoff/sweeps/mismatch.toml`), outside CI |
 | `make plots` | the datasheet's plots (`tools/plots.py`, which needs matplotlib, installed by the target) from the tx runs of the last `signoff run`, outside CI |
 
@@ -161,9 +178,9 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 | `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves: `qdiv`, `pulsegen`, `qmod_core`, `qmod` |
 | `layout/` | the drawn core: `qmod_core.py` places and wires the leaf cells of `divider.py`, `front.py` and `back.py`, drawn on the primitives of `parts.py` |
-| `benches/` | ngspice testbenches: `tx` (a parameter run for the model, a trim run and the two-tone run in one session), `divider`, `startup`, and `pulse_mismatch` (outside CI) |
+| `benches/` | ngspice testbenches: `tx` (a parameter run for the model, a trim run and the two-tone run in one session), `divider`, `startup`, and `pulse_mismatch` and `pulse_path` (outside CI) |
 | `model/` | the real-number SystemVerilog model `qmod` and the testbench that runs one tone pair through it |
-| `tools/` | measurements run after each bench: tone figures and driver voltages, the model's parameters and figures, phase order and pulse timing, settling, the pulse-edge mismatch run, and the datasheet's plots |
+| `tools/` | measurements run after each bench: tone figures and driver voltages, the model's parameters and figures, phase order, pulse timing and the switch gates, settling, the pulse path figures, the pulse-edge mismatch run, and the datasheet's plots |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`qmod.toml` for the whole circuit with the core extracted, `qmod_core.toml` for the drawn core, `qmod_crossed.toml` for a crossed corner), the locked limits, the pending list, and in `sweeps/` the crossed corners and the long mismatch record run outside CI |
 | `doc/` | the datasheet with its plots, the design review, the design notes and the picture of the drawn core |
