@@ -1454,7 +1454,10 @@ Switch rows and start-up loads: CI
    minutes by 12%, which is not mended in this landing. An earlier run of
    the same CI on f83d34a, with
    other simulations on the machine, took 56.0 minutes and 235.4 CPU
-   minutes.
+   minutes. After the README, the datasheet and the pending reasons were
+   brought to that run, ``.ci/run`` was run once more the same way on a
+   fresh clone of 5183dc1: 40.8 minutes and 218.3 CPU minutes, exit 0, the
+   same figures and verdicts.
 
 First cut
    One whole-circuit tx run (73 ns at steps of 1 ps or less) took 15 CPU
