@@ -369,19 +369,15 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
     def test_missing_column_fails(self):
-        with tempfile.TemporaryDirectory() as directory:
-            result = self.run_tool(self.write_record(directory, drop="q_n"))
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(result.stdout, "")
+        print("  no q_n, then no sum_n")
+        for column in ("q_n", "sum_n"):
+            with tempfile.TemporaryDirectory() as directory:
+                result = self.run_tool(self.write_record(directory, drop=column))
+            self.assertNotEqual(result.returncode, 0, column)
+            self.assertEqual(result.stdout, "")
 
     def test_missing_file_fails(self):
         self.assertNotEqual(self.run_tool("/nonexistent/divider.dat").returncode, 0)
-
-    def test_missing_channel_fails(self):
-        with tempfile.TemporaryDirectory() as directory:
-            result = self.run_tool(self.write_record(directory, drop="sum_n"))
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(result.stdout, "")
 
     def test_missing_replica_fails(self):
         with tempfile.TemporaryDirectory() as directory:

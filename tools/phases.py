@@ -15,9 +15,9 @@ ORDER = ("I", "Q", "Ib", "Qb")
 PULSES = ("p0", "p90", "p180", "p270")
 PULSE_WINDOW_PERIODS = 8
 CHANNELS = ("sum_p", "sum_n", "bbi_p", "bbi_n", "bbq_p", "bbq_n")
-# Constant-current threshold of a switch with its channel at 0.2 V, per square
+# Constant-current threshold of a switch, per square, read by the decks'
+# replica with its channel at 0.2 V
 THRESHOLD_A = 100e-9
-CHANNEL_V = 0.2
 
 
 def crossings(time, value, level, rising):
@@ -186,9 +186,9 @@ def centre_spread(time, pulses, start, stop, period):
 
 def switch_level(path):
     """Gate voltage at which a switch with its channel at 0.2 V reaches the
-    threshold current, from the replica sweep in path."""
+    threshold current per square, from the replica sweep in path."""
     gate, (current,) = load(path, ["ithr"])
-    return CHANNEL_V + switch_threshold(gate - CHANNEL_V, np.abs(current), THRESHOLD_A)
+    return switch_threshold(gate, np.abs(current), THRESHOLD_A)
 
 
 def main(argv=None):

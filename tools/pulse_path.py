@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-from phases import (CHANNEL_V, CHANNELS, PULSE_WINDOW_PERIODS, PULSES, THRESHOLD_A, gate_peak,
-                    pulse_timing, switch_threshold)
+from phases import (CHANNELS, PULSE_WINDOW_PERIODS, PULSES, THRESHOLD_A, gate_peak, pulse_timing,
+                    switch_threshold)
 from waves import WaveError, fail, load, parameter, run_file
 
 ON_VDS_V = 0.01
@@ -41,7 +41,7 @@ def figures(time, waves, vg, ithr, ion, f2lo):
     narrow, wide, gap, _ = pulse_timing(time, gates, start, stop)
     out["pulse_width_min_ps"] = narrow * 1e12
     out["pulse_gap_min_ps"] = gap * 1e12
-    level = CHANNEL_V + switch_threshold(vg - CHANNEL_V, np.abs(ithr), THRESHOLD_A)
+    level = switch_threshold(vg, np.abs(ithr), THRESHOLD_A)
     out["switch_level_v"] = level
     _, _, switch_gap, _ = pulse_timing(time, gates, start, stop, level=level)
     out["switch_gap_min_ps"] = switch_gap * 1e12
