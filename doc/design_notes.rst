@@ -618,6 +618,16 @@ Design 2 in the whole circuit (not landed)
    was not taken. A tail on the driver's input pair, or gates that give
    full-swing pulses, would attack the same common mode.
 
+Faults met on the testbenches
+   * The pulse path testbench wrote no replica sweep at first, because its
+     ``save`` line, which also limits the DC analysis, left out the replica's
+     gate and source currents. They are saved now.
+   * With the pulse path on the divider's supply branch in the start-up
+     testbench, the divider's current settled at 0.83 of its working value
+     and no settling time was printed, because at the operating point, where
+     the divider sits at its symmetric state, the pulse path's inverters draw
+     shoot-through current. The pulse path now loads vbn from its own branch.
+
 Mismatch budget against the block runs
 --------------------------------------
 
