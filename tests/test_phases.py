@@ -135,6 +135,74 @@ class Pulses(unittest.TestCase):
             phases.pulse_timing(self.time, pulses, 1e-9, 3e-9)
 
 
+class Shape(unittest.TestCase):
+    def setUp(self):
+        self.time = wavegen.uneven_time(0.0, 4e-9)
+
+    def shape(self, pulses, vdd=1.2):
+        return phases.pulse_shape(self.time, pulses, 1e-9, 3.5e-9, LO_PERIOD, vdd)
+
+    def test_full_pulses_in_order(self):
+        print("  four full 95 ps pulses in quarters")
+        swing, ok, reason = self.shape(pulse_set(self.time, [95e-12] * 4))
+        self.assertAlmostEqual(swing, 1.0, delta=1e-6)
+        self.assertEqual(ok, 1, reason)
+
+    def test_runt_sets_the_swing_either_place(self):
+        print("  one pulse at 0.7 of its swing, first at p90, then at p270")
+        for index in (1, 3):
+            pulses = pulse_set(self.time, [95e-12] * 4)
+            pulses[index] = 0.7 * pulses[index]
+            swing, ok, _ = self.shape(pulses)
+            self.assertAlmostEqual(swing, 0.7, delta=1e-6)
+            self.assertEqual(ok, 1)
+
+    def test_swing_is_a_share_of_vdd(self):
+        print("  1.2 V pulses on a 1.08 V supply")
+        swing, _, _ = self.shape(pulse_set(self.time, [95e-12] * 4), vdd=1.08)
+        self.assertAlmostEqual(swing, 1.2 / 1.08, delta=1e-6)
+
+    def test_one_runt_period_counts(self):
+        print("  p180 at half swing in one LO period only")
+        pulses = pulse_set(self.time, [95e-12] * 4)
+        one = (self.time > 2.0e-9) & (self.time < 2.0e-9 + LO_PERIOD)
+        pulses[2] = np.where(one, 0.5 * pulses[2], pulses[2])
+        swing, ok, _ = self.shape(pulses)
+        self.assertAlmostEqual(swing, 0.5, delta=1e-6)
+        self.assertEqual(ok, 0)
+
+    def test_swapped_pulses_break_the_order(self):
+        print("  p90 and p180 swapped")
+        quarter = LO_PERIOD / 4
+        pulses = pulse_set(self.time, [95e-12] * 4, [0, 2 * quarter, quarter, 3 * quarter])
+        swing, ok, reason = self.shape(pulses)
+        self.assertEqual(ok, 0)
+        self.assertIn("rises after", reason)
+
+    def test_pulse_under_half_supply_breaks_the_order(self):
+        print("  p0 peaking at 0.45 V")
+        pulses = pulse_set(self.time, [95e-12] * 4)
+        pulses[0] = 0.375 * pulses[0]
+        swing, ok, reason = self.shape(pulses)
+        self.assertAlmostEqual(swing, 0.375, delta=1e-6)
+        self.assertEqual(ok, 0)
+        self.assertIn("p0 0", reason)
+
+    def test_overlap_keeps_the_order(self):
+        quarter = LO_PERIOD / 4
+        swing, ok, _ = self.shape(pulse_set(self.time, [quarter + 20e-12] * 4))
+        self.assertEqual(ok, 1)
+
+    def test_garbled_input_fails(self):
+        pulses = pulse_set(self.time, [95e-12] * 4)
+        pulses[1] = pulses[1].copy()
+        pulses[1][100] = np.nan
+        with self.assertRaises(phases.WaveError):
+            self.shape(pulses)
+        with self.assertRaises(phases.WaveError):
+            self.shape(pulse_set(self.time, [95e-12] * 4), vdd=0.0)
+
+
 class SwitchLevel(unittest.TestCase):
     def setUp(self):
         self.time = wavegen.uneven_time(0.0, 4e-9)
@@ -290,6 +358,7 @@ class CommandLine(unittest.TestCase):
         environment = dict(os.environ)
         environment.pop("SIGNOFF_F2LO", None)
         environment.pop("SIGNOFF_DIR", None)
+        environment["SIGNOFF_VDD"] = "1.2"
         if f2lo is not None:
             environment["SIGNOFF_F2LO"] = f2lo
         replica = replica or os.path.join(os.path.dirname(path), "replica.dat")
@@ -332,6 +401,8 @@ class CommandLine(unittest.TestCase):
         self.assertAlmostEqual(float(printed["pulse_centre_spread_ps"]), 0.0, delta=0.05)
         self.assertAlmostEqual(float(printed["switch_gate_max_v"]), 1.45, delta=0.01)
         self.assertAlmostEqual(float(printed["switch_level_v"]), 0.91, delta=0.002)
+        self.assertAlmostEqual(float(printed["pulse_swing_min"]), 1.0, delta=0.001)
+        self.assertEqual(printed["pulse_order_ok"], "1")
 
     def test_switch_gap_follows_the_threshold(self):
         print("  threshold at 0.3 V and at 0.9 V over the channel, 20 ps edges of 1.2 V")
@@ -359,6 +430,8 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         printed = self.printed(result)
         self.assertEqual(printed["order_ok"], "1")
+        self.assertEqual(printed["pulse_swing_min"], "0.0000")
+        self.assertEqual(printed["pulse_order_ok"], "0")
         self.assertNotIn("pulse_gap_min_ps", printed)
         self.assertIn("no rising edge", result.stderr)
 
@@ -367,6 +440,18 @@ class CommandLine(unittest.TestCase):
             result = self.run_tool(self.write_record(directory), f2lo=None)
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
+
+    def test_missing_supply_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            path = self.write_record(directory)
+            environment = dict(os.environ, SIGNOFF_F2LO="4.8e9")
+            environment.pop("SIGNOFF_VDD", None)
+            environment.pop("SIGNOFF_DIR", None)
+            result = subprocess.run([sys.executable, os.path.join(TOOLS, "phases.py"), path],
+                                    capture_output=True, text=True, env=environment, cwd=directory)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("SIGNOFF_VDD", result.stderr)
 
     def test_missing_column_fails(self):
         print("  no q_n, then no sum_n")

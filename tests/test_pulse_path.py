@@ -44,7 +44,7 @@ def write_run(directory, current_a=3e-3, shift_v=0.0, drop=None, k_on=2e-3):
 
 
 def run_tool(directory):
-    environment = dict(os.environ, SIGNOFF_DIR=directory, SIGNOFF_F2LO=str(F2LO))
+    environment = dict(os.environ, SIGNOFF_DIR=directory, SIGNOFF_F2LO=str(F2LO), SIGNOFF_VDD="1.2")
     result = subprocess.run([sys.executable, os.path.join(TOOLS, "pulse_path.py")],
                             capture_output=True, text=True, env=environment)
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())

@@ -14,6 +14,8 @@ SWING_FLOOR_V = 0.2
 ORDER = ("I", "Q", "Ib", "Qb")
 PULSES = ("p0", "p90", "p180", "p270")
 PULSE_WINDOW_PERIODS = 8
+# A full pulse swings this share of vdd_lo in every LO period
+FULL_SWING = 0.9
 CHANNELS = ("sum_p", "sum_n", "bbi_p", "bbi_n", "bbq_p", "bbq_n")
 # Constant-current threshold of a switch, per square, read by the decks'
 # replica with its channel at 0.2 V
@@ -121,6 +123,42 @@ def pulse_timing(time, pulses, start, stop, level=None):
     return min(widths), max(widths), min(gaps), max(means) - min(means)
 
 
+def pulse_shape(time, pulses, start, stop, period, vdd):
+    """Smallest swing of any pulse over any whole LO period inside
+    start..stop, as a share of vdd, and whether the pulses rise through
+    vdd/2 in the order p0, p90, p180, p270, each once a period.
+    Returns (swing, ok, reason)."""
+    if not vdd > 0:
+        raise WaveError(f"vdd {vdd!r} is no positive voltage")
+    periods = int(np.floor((stop - start) / period + 1e-9))
+    if periods < 2:
+        raise WaveError("the window holds fewer than two LO periods")
+
+    swing = np.inf
+    events = []
+    for index, (name, wave) in enumerate(zip(PULSES, pulses)):
+        wave = np.asarray(wave, dtype=float)
+        if not np.all(np.isfinite(wave)):
+            raise WaveError(f"pulse {name} holds a voltage that is no number")
+        for k in range(periods):
+            inside = (time >= start + k * period) & (time <= start + (k + 1) * period)
+            if np.count_nonzero(inside) < 2:
+                raise WaveError(f"pulse {name} has too few points in LO period {k}")
+            swing = min(swing, float(np.ptp(wave[inside])) / vdd)
+        rises = crossings(time, wave, 0.5 * vdd, True)
+        events += [(t, index) for t in rises[(rises >= start) & (rises <= stop)]]
+
+    events.sort()
+    counts = [sum(1 for _, index in events if index == k) for k in range(len(PULSES))]
+    if min(counts) < periods - 1 or max(counts) > periods + 1:
+        found = ", ".join(f"{name} {count}" for name, count in zip(PULSES, counts))
+        return swing, 0, f"rises through vdd/2 in {periods} periods: {found}"
+    for (_, first), (_, second) in zip(events, events[1:]):
+        if second != (first + 1) % len(PULSES):
+            return swing, 0, f"{PULSES[second]} rises after {PULSES[first]}"
+    return swing, 1, ""
+
+
 def switch_threshold(gate, current, target):
     """Gate voltage at which a replica switch's current first reaches target,
     from a rising gate sweep, by linear interpolation."""
@@ -196,19 +234,31 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", default="divider.dat")
     parser.add_argument("--replica", default="replica.dat", help="threshold sweep of one switch")
     parser.add_argument("--f2lo", type=float, help="2xLO frequency in Hz (default: SIGNOFF_F2LO)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
 
     try:
         f2lo = arguments.f2lo if arguments.f2lo is not None else parameter("SIGNOFF_F2LO")
+        vdd = arguments.vdd if arguments.vdd is not None else parameter("SIGNOFF_VDD")
         time, waves = load(run_file(arguments.file),
                            ["i_p", "i_n", "q_p", "q_n"] + list(PULSES) + list(CHANNELS))
         level = switch_level(run_file(arguments.replica))
         gate_max = gate_peak(waves[4:8], [0.0] + waves[8:])
+
+        # Judge the pulses over the last LO periods, where they have settled
+        period = 2.0 / f2lo
+        start = time[-1] - PULSE_WINDOW_PERIODS * period
+        swing, pulses_ok, reason = pulse_shape(time, waves[4:8], start, time[-1], period, vdd)
     except WaveError as error:
         fail(str(error))
 
     print(f"switch_gate_max_v = {gate_max:.4f}")
     print(f"switch_level_v = {level:.4f}")
+    print(f"pulse_swing_min = {swing:.4f}")
+    print(f"pulse_order_ok = {pulses_ok}")
+    if not pulses_ok:
+        print(f"pulse order: {reason}", file=sys.stderr)
+
     ok, reason, checked = order_check(time, *waves[:4], f2lo)
     print(f"order_ok = {ok}")
     if not ok:
@@ -216,9 +266,7 @@ def main(argv=None):
         return
     print(f"quadrature_error_deg = {quadrature_error_deg(checked, f2lo):.3f}")
 
-    # Time the pulses at the end of the record, where they have settled
     # Report dead pulses without voiding the divider's own figure
-    start = time[-1] - PULSE_WINDOW_PERIODS * 2.0 / f2lo
     try:
         narrow, wide, gap, spread = pulse_timing(time, waves[4:8], start, time[-1])
         print(f"pulse_width_min_ps = {narrow * 1e12:.2f}")

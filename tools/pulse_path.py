@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-from phases import (CHANNELS, PULSE_WINDOW_PERIODS, PULSES, THRESHOLD_A, gate_peak, pulse_timing,
-                    switch_threshold)
+from phases import (CHANNELS, PULSE_WINDOW_PERIODS, PULSES, THRESHOLD_A, gate_peak, pulse_shape,
+                    pulse_timing, switch_threshold)
 from waves import WaveError, fail, load, parameter, run_file
 
 ON_VDS_V = 0.01
@@ -31,20 +31,25 @@ def on_resistance(vg, ion, gate):
     return ON_VDS_V / current
 
 
+def shape(time, waves, f2lo, vdd):
+    """Smallest pulse swing as a share of vdd, and the pulses' order."""
+    period = 2.0 / f2lo
+    stop = time[-1]
+    start = stop - PULSE_WINDOW_PERIODS * period
+    swing, ok, reason = pulse_shape(time, waves[:len(PULSES)], start, stop, period, vdd)
+    return {"pulse_swing_min": swing, "pulse_order_ok": ok}, reason
+
+
 def figures(time, waves, vg, ithr, ion, f2lo):
+    """The gates' peak and high level, the on-resistance there and the pulse
+    path's current."""
     named = dict(zip(PULSES + CHANNELS + ("ipulse",), waves))
     gates = [named[name] for name in PULSES]
     period = 2.0 / f2lo
     stop = time[-1]
     start = stop - PULSE_WINDOW_PERIODS * period
     out = {}
-    narrow, wide, gap, _ = pulse_timing(time, gates, start, stop)
-    out["pulse_width_min_ps"] = narrow * 1e12
-    out["pulse_gap_min_ps"] = gap * 1e12
-    level = switch_threshold(vg, np.abs(ithr), THRESHOLD_A)
-    out["switch_level_v"] = level
-    _, _, switch_gap, _ = pulse_timing(time, gates, start, stop, level=level)
-    out["switch_gap_min_ps"] = switch_gap * 1e12
+    out["switch_level_v"] = switch_threshold(vg, np.abs(ithr), THRESHOLD_A)
     out["switch_gate_max_v"] = gate_peak(gates, [0.0] + [named[name] for name in CHANNELS])
     tops = [high_level(time, gate, start, stop) for gate in gates]
     out["switch_gate_high_v"] = min(tops)
@@ -56,18 +61,46 @@ def figures(time, waves, vg, ithr, ion, f2lo):
     return out
 
 
+def timing(time, waves, level, f2lo):
+    """Narrowest pulse and smallest gaps at half swing and at the switch
+    threshold."""
+    gates = waves[:len(PULSES)]
+    stop = time[-1]
+    start = stop - PULSE_WINDOW_PERIODS * 2.0 / f2lo
+    narrow, _, gap, _ = pulse_timing(time, gates, start, stop)
+    _, _, switch_gap, _ = pulse_timing(time, gates, start, stop, level=level)
+    return {"pulse_width_min_ps": narrow * 1e12, "pulse_gap_min_ps": gap * 1e12,
+            "switch_gap_min_ps": switch_gap * 1e12}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--f2lo", type=float, help="2xLO frequency in Hz (default: SIGNOFF_F2LO)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
     try:
         f2lo = arguments.f2lo if arguments.f2lo is not None else parameter("SIGNOFF_F2LO")
+        vdd = arguments.vdd if arguments.vdd is not None else parameter("SIGNOFF_VDD")
         time, waves = load(run_file("pulse_path.dat"),
                            list(PULSES) + list(CHANNELS) + ["ipulse"])
         vg, (ithr, ion) = load(run_file("replica.dat"), ["ithr", "ion"])
+        pulses, reason = shape(time, waves, f2lo, vdd)
         result = figures(time, waves, vg, ithr, ion, f2lo)
     except WaveError as error:
         fail(str(error))
+    print(f"pulse_swing_min = {pulses['pulse_swing_min']:.4f}")
+    print(f"pulse_order_ok = {pulses['pulse_order_ok']}")
+    if reason:
+        print(f"pulse order: {reason}", file=sys.stderr)
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+
+    # Runt or missing pulses leave the timing figures out
+    try:
+        result = timing(time, waves, result["switch_level_v"], f2lo)
+    except WaveError as error:
+        print(f"pulses: {error}", file=sys.stderr)
+        return
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
 
