@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORE_CELLS := lo_buf cml_latch cml_buf trip_ref cml2cmos cross_couple cross_couple_weak pulse_and switch_quad
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout
 
-.PHONY: all netlist layout layout-png plots model tx check test signoff crossed pulse-mismatch pulse-path mismatch clean
+.PHONY: all netlist layout layout-png plots model tx check test signoff crossed pulse-mismatch pulse-path mismatch slow-mismatch clean
 .DELETE_ON_ERROR:
 
 all: tx
@@ -85,6 +85,12 @@ pulse-path: netlist
 # Model figures over 100 mismatch samples at tt, outside CI
 mismatch: netlist layout model
 	signoff sim signoff/sweeps/mismatch.toml tx -j $(JOBS) --out $(BUILD)/mismatch
+
+# Whole-circuit rows over eight mismatch samples at ss_cold and ss_hot,
+# outside CI
+slow-mismatch: netlist layout model
+	signoff sim signoff/sweeps/slow_mismatch.toml tx --corner ss_cold,ss_hot --samples 8 \
+	  -j $(JOBS) --out $(BUILD)/slow_mismatch
 
 # Crossed corners of the short benches, outside CI
 crossed: netlist layout

@@ -4,6 +4,7 @@ import math
 import os
 import shutil
 import stat
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -16,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, HERE)
 
 import model_params  # noqa: E402
+import test_spectrum  # noqa: E402
 import tx_post  # noqa: E402
 import wavegen  # noqa: E402
 from waves import WaveError  # noqa: E402
@@ -382,6 +384,25 @@ class Figures(unittest.TestCase):
             print(f"  a figure printed as {text}")
             with self.assertRaises(WaveError):
                 tx_post.parse_figures([f"irr_db = {text}"])
+
+
+class DeadPath(unittest.TestCase):
+    def test_two_tone_figures_print_before_the_model_fails(self):
+        print("  a two-tone record beside a staircase whose I path has no gain")
+        with tempfile.TemporaryDirectory() as directory:
+            test_spectrum.CommandLine.write_record(None, directory)
+            stair_record(os.path.join(directory, "stair.dat"), 0.0, 0.02)
+            driver_record(os.path.join(directory, "driver.dat"))
+            environment = dict(os.environ, SIGNOFF_DIR=directory)
+            for name in ("SIGNOFF_TWOTONE", "SIGNOFF_TRIMRUN"):
+                environment.pop(name, None)
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "tx_post.py")],
+                                    capture_output=True, text=True, env=environment)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no gain", result.stderr)
+        printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        self.assertIn("irr_db", printed)
+        self.assertNotIn("model_irr_db", printed)
 
 
 class RunSelection(unittest.TestCase):

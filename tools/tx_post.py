@@ -130,11 +130,18 @@ def main(argv=None):
         two_tone = switch("SIGNOFF_TWOTONE", True)
         trim = run_file(arguments.trim) if switch("SIGNOFF_TRIMRUN", False) else None
         result = tx_figures(run_file(arguments.tx)) if two_tone else {}
-        parameters = extract(run_file(arguments.stair), run_file(arguments.driver), trim)
-        result.update(model_figures(parameters, result.get("irr_db"), arguments.model))
     except WaveError as error:
         fail(str(error))
+
+    # Print the transistors' figures first, so that a run whose model cannot
+    # be built still shows them in its log before it fails
     print_figures(result)
+    try:
+        parameters = extract(run_file(arguments.stair), run_file(arguments.driver), trim)
+        model = model_figures(parameters, result.get("irr_db"), arguments.model)
+    except WaveError as error:
+        fail(str(error))
+    print_figures(model)
 
 
 if __name__ == "__main__":
