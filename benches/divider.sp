@@ -10,6 +10,12 @@ qmod divider testbench
 
 .param bbcm=0.3 lopeak=0.1
 
+* Largest time step. A 4 ps step moves the pulse and switch gaps by 0.2 ps
+* at most against 2 ps at about two thirds of the cost, while the core's centre spread
+* row takes 2 ps.
+.param tmax=4p
+.csparam tmax_run={tmax}
+
 * Replica of one switch of switch_quad, on a swept gate, with its channel at
 * 0.2 V, for the switches' threshold
 .param wsw=32u lsw=0.13u ngsw=8
@@ -57,7 +63,7 @@ save v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(xdut.xcore.q_p) v(xdut.xcore.q_n)
 
 * Lock by 5 ns, then at least 17 LO cycles at 4.7 GHz, from rest at t = 0
 * so that the switch gates' first pulse counts
-tran 1p 14n 0 2p
+tran 1p 14n 0 $&tmax_run
 let i_p = v(xdut.xcore.i_p)
 let i_n = v(xdut.xcore.i_n)
 let q_p = v(xdut.xcore.q_p)

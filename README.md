@@ -166,6 +166,7 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 | `make pulse-mismatch` | the block mismatch run of the pulse edges at the switch gates, one device group at a time, outside CI |
 | `make pulse-path` | the pulse path testbench (the divider driving `pulsegen` on its own supply into both quads and the driver's input) at four corners and 4.7, 4.9 and 5.1 GHz on the schematic, outside CI |
 | `make mismatch` | the model's image rejection and LO leakage over 100 mismatch samples at tt, each from its own parameter run on the transistors (`signoff/sweeps/mismatch.toml`), outside CI |
+| `make slow-mismatch` | the whole-circuit rows function, image rejection and LO leakage over eight mismatch samples at ss_cold and at ss_hot (`signoff/sweeps/slow_mismatch.toml`, 16 tx sessions), outside CI |
 | `make plots` | the datasheet's plots (`tools/plots.py`, which needs matplotlib, installed by the target) from the tx runs of the last `signoff run`, outside CI |
 
 `.ci/run` installs what CI needs, prints `signoff/pending` and calls
