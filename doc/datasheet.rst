@@ -7,11 +7,15 @@ upconverts a differential I/Q baseband to the 2.400 to 2.4835 GHz band with
 a 25% duty-cycle passive voltage-mode mixer and delivers about -5.5 dBm into
 50 ohm at the typical corner (the row table of this sheet is from the CI
 run of 72a5697 and its plots and budget from that of d9bf810, with the core
-extracted, or from the model where it says so). Its image rejection is 33 dBc or more,
-untrimmed, at every corner, but not yet over mismatch, where one of the
-eight sign-off samples and 20 of the model's 100 fall below it. Its LO
-leakage is -45 dBc or lower before trim at every corner and sample. A 6-bit offset trim on each baseband path lets a later calibration
-remove LO leakage.
+extracted, or from the model where it says so). Without mismatch its image
+rejection is 33 dBc or more, untrimmed, and its LO leakage -47.6 dBc or
+lower before trim, at every corner. Over mismatch it does not meet the
+specification yet. At tt one of the eight sign-off samples and 20 of the
+model's 100 fall below 33 dBc of image rejection, and one of the model's 100
+leaks -27.1 dBc. At ss_cold and ss_hot the pulses at the switch gates are
+lost or overlap in nearly every sample, and no sample of eight at either
+corner keeps the modulator's SSB margin of 20 dB. A 6-bit offset trim on
+each baseband path lets a later calibration remove LO leakage.
 
 A 2xLO at 4.7 to 5.1 GHz is divided by two into four 50% phases. CMOS gates
 turn them into four non-overlapping 25% pulses, which drive two NMOS switch
@@ -76,7 +80,8 @@ Baseband                   18.75 MHz, I = cos and Q = sin, 400 mVpp differential
                            through 100 ohm a side
 Load                       50 ohm at rf_out
 Spectrum                   rectangular DFT over one baseband period (53.33 ns) after 10 ns of settling
-Mismatch                   eight fixed-seed samples at tt (seeds 1 to 8)
+Mismatch                   fixed-seed samples 1 to 8 at tt, and at ss_cold and ss_hot for the rows
+                           that say so
 =========================  ==========================================================================
 
 Performance
@@ -232,14 +237,15 @@ Using it
 You need the tools that the README lists. These make targets run the
 figures of this sheet:
 
-====================  ==========================================================================
-Command               What it does
-====================  ==========================================================================
-``make check``        every row of the tables above, through ``signoff run`` of each configuration
-``make mismatch``     the 100-sample record from the model (about 5 CPU hours)
-``make plots``        the plots of this sheet from the tx runs of the last ``signoff run``
-``make layout-png``   the picture of the drawn core
-====================  ==========================================================================
+======================  =====================================================================================
+Command                 What it does
+======================  =====================================================================================
+``make check``          every row of the tables above, through ``signoff run`` of each configuration
+``make mismatch``       the 100-sample record from the model (about 5 CPU hours)
+``make slow-mismatch``  the whole-circuit rows over eight samples at ss_cold and ss_hot (about 2.5 CPU hours)
+``make plots``          the plots of this sheet from the tx runs of the last ``signoff run``
+``make layout-png``     the picture of the drawn core
+======================  =====================================================================================
 
 Open items
 ----------
@@ -247,8 +253,11 @@ Open items
 These rows and items are open, each with its reason and its recorded
 attempts in ``signoff/pending`` and ``doc/design_notes.rst``:
 
-* image rejection over mismatch (one sample of eight at 29.97 dBc), from the
-  converters' edge mismatch
+* image rejection over mismatch (one sample of eight at 29.97 dBc, 20 of the
+  model's 100 below 33 dBc), from the converters' edge mismatch
+* LO leakage over the model's 100 samples (-27.1 dBc in sample 51)
+* every pulse row and whole-circuit row over mismatch at ss_cold and
+  ss_hot, where the pulses are lost or overlap in nearly every sample
 * output power at ss_cold and ss_hot (-8.24 and -8.56 dBm against -6 dBm)
 * supply power at tt (19.56 mW against 17 mW)
 * the pulse gap and the gap at the switch threshold at ss_cold and ss_hot,

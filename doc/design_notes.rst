@@ -628,6 +628,132 @@ Faults met on the testbenches
      the divider sits at its symmetric state, the pulse path's inverters draw
      shoot-through current. The pulse path now loads vbn from its own branch.
 
+Pulses over mismatch at the slow corners (open)
+-----------------------------------------------
+
+The mismatch rows of the sign-off run their samples at tt only, and so did
+the 100-sample record and the block mismatch run, so no run held a slow
+corner and mismatch together until the pulse rows of
+``signoff/qmod_core.toml`` and ``make slow-mismatch`` were added. Both show
+the pulse path failing at 1.08 V with ss devices in nearly every sample
+(4.8 GHz, extracted core). The pulse rows come from ``signoff sim`` of the
+core's configuration on 098e7aa, and the whole-circuit figures from ``make
+slow-mismatch`` on the circuit of 3f8b61c, where -100 dB of SSB margin marks
+a wanted sideband under -30 dBm:
+
+=======  ======  ========  ========  ==========  =====  ======
+corner   sample  smallest  pulses    SSB margin  image  LO
+                 pulse     in order  (dB)        (dBc)  (dBc)
+                 swing
+=======  ======  ========  ========  ==========  =====  ======
+ss_cold  1       0.00      no        -100        -0.46  48.21
+ss_cold  2       0.86      yes       -100        0.54   -4.81
+ss_cold  3       0.01      no        25.69       25.69  -41.89
+ss_cold  4       0.01      no        4.60        4.60   -14.64
+ss_cold  5       1.10      yes       12.22       12.22  -18.94
+ss_cold  6       0.00      no        -100        4.12   2.94
+ss_cold  7       0.19      no        0.26        0.26   -9.30
+ss_cold  8       0.01      no        0.42        0.42   -9.96
+ss_hot   1       0.00      no        -100        -0.56  13.53
+ss_hot   2       0.48      no        10.15       10.15  -21.99
+ss_hot   3       0.00      no        16.67       16.67  -30.38
+ss_hot   4       0.00      no        2.96        2.96   -13.92
+ss_hot   5       0.31      no        -100        0.72   -0.47
+ss_hot   6       0.00      no        -100        0.17   -0.07
+ss_hot   7       0.01      no        -100        4.26   -6.09
+ss_hot   8       0.00      no        0.49        0.49   -13.42
+=======  ======  ========  ========  ==========  =====  ======
+
+The swing is the smallest of any pulse in any LO period over the last
+eight, as a share of vdd_lo. Every sample also overlaps its pulses at half
+swing, by 3.2 to 359 ps. Five samples of sixteen lose a baseband path
+altogether, so the model cannot be built from their parameter runs. The divider testbench
+and the tx testbench do not always agree on one sample. Sample 3 at ss_cold
+makes no pulses with the baseband at its common mode but modulates in the
+two-tone run, and sample 2 does the reverse, because the converters' ties
+can settle into either state when the pulses are marginal.
+
+The cause is the gate's need for overlap. At 1.08 V with ss devices
+``pulse_and`` makes a full pulse only from about 31% of the LO period of
+overlap between its two input phases, and from exact 50% phases it makes
+none (see Speed limit of the pulse gate at 1.08 V). At nominal ss the
+converters happen to run the phases at 56 to 61% duty (pulse path
+testbench, schematic), which gives that overlap. Mismatch of
+the converters' signal inverters, which decide on 0.12 to 0.145 V peak of a
+single buffer output at about 2 mV/ps, moves each phase's duty by several
+percent either way. Where it falls, the pulses peak below the switch
+threshold, and where it rises, they overlap and their order breaks. At tt a
+25% overlap is enough, but sample 51 of the 100-sample record, whose pulse
+edges are off their quarters by up to 59 ps, leaks -27.1 dBc (model).
+
+Three rival pulse paths were then built side by side on the pulse path
+testbench (``benches/pulse_path.sp``, ``signoff sim``, schematic), each run
+at every corner at 4.7, 4.9 and 5.1 GHz and over samples 1 to 8 at 4.8 GHz
+at ss_cold, ss_hot and tt. The second cut on the same testbench makes no
+full pulse at ss_hot (swing 0.44 at 4.8 GHz) and overlaps by 28 to 87 ps in
+samples 1 and 2 at ss_cold. None of the three holds over mismatch at ss, so
+the product keeps the second cut.
+
+Rising edges, direct drive
+   Each pulse starts on one phase's rising edge and ends on the next
+   phase's (p0 takes I and Q, p90 Q and Ib, p180 Ib and Qb, p270 Qb and I).
+   ``pulse_and`` inverts b (5 um and 6 um), forms a AND not b in a 7.5 um
+   stack with a on top (pull-ups of 1 um on a and 7.5 um on the inverted b)
+   and drives the two switch gates through 8 um and 5.5 um (skewed to pull
+   down), 7.5 um and 14 um, and 18.5 um and 19.5 um. The converter's second
+   stage became 3 um and 9 um to lift its trip point to the decision node's
+   mean at ss, and its output stage 6 um and 12 um. All nominal corners
+   pass, with gaps of 6.2 to 6.5 ps at tt, 3.8 to 3.9 ps at ff_cold and 15
+   to 20 ps at ss, tops of 1.26 V and 32.2 ohm at tt, and 6.92 to 7.38 mA.
+   The gate, fed ideal phases, keeps full swing for a duty of 0.34 to 0.64
+   at ss_cold and 0.36 to 0.61 at ss_hot, but the converters' duty spread
+   from 19% to 65% over the samples, and samples 3, 4 and 5 at ss_cold and
+   3, 5 and 6 at ss_hot lost full swing (0.006 to 0.83). Sample 3 failed
+   inside the window, where the rising edges' spread shrank a pulse to
+   62 ps. Two runs at ss_cold gave no figures: the operating point failed
+   in sample 6 and the replica's sweep in sample 5.
+
+Latched phase pairs, two-stage gate
+   The pulses stay the overlap of two phases, but each phase pair is made
+   exact complements by a phase tie raised to 5 um and 10 um against
+   converter output stages of 7 um and 14 um, so the four pulses tile the
+   LO period whatever the duty. ``pulse_and`` became a 14 um stack with a on
+   top, pull-ups of 1 um on a and 18 um on b, and one 23 um and 24 um
+   inverter. All nominal corners pass (lowest swing 0.91 at ss_hot and
+   5.1 GHz, gaps of 4.5 ps at tt and 2.6 ps at ff_cold, 7.05 to 7.50 mA).
+   Over mismatch only samples 7 and 8 reach full swing at either ss corner:
+   the converters' decision duty spreads from 42% to 66%, the latched
+   pairs from 33% to 73% where they toggle, and in sample 6 at ss_cold the I
+   and Ib decision nodes sit 0.25 V apart in their mean, so the two
+   converters never push together and the pair stays put.
+
+Four-stage converter, overlap gate
+   The converter decides with the same signal inverter, then drives a
+   light 1.22 um and 3.56 um inverter, 3.5 um and 7 um, and 9 um and 18 um,
+   so the decision node swings rail to rail and every later stage switches
+   on a sharp edge. It no longer inverts, so each phase is taken from its
+   own buffer output. Centred (1.5 um and 3 um) this stage held the duty at
+   48.6 to 49.6% at every corner and 44.9 to 48.9% over samples 1 to 3 at
+   ss_cold, but the overlap gate then made no pulses at ss, because its
+   width moves 2.4 times as far at ss as at tt for any change of its stack
+   or pull-ups. The raised trip gives 53.5% at tt and 56.5 to 57.2% at ss,
+   and ``pulse_and`` (3.8 um stack, 9.5 um pull-ups, then 3 and 6, 7 and 14,
+   14 and 28 um) then passes every nominal corner (6.90 to 7.32 mA). Over
+   mismatch the duty follows the decision node's slope (51.9 to 66.4% at
+   ss_cold, 53.0 to 62.6% at ss_hot), and seven samples of eight at each
+   ss corner leave runts (0.45 of vdd at worst) while sample 5 overlaps by
+   up to 29 ps. The rising edges spread by 2.13 degrees at tt (``make
+   pulse-mismatch``), against 2.78 for the second cut.
+
+With 10 fF added on every internal node of the converter and the gate (an
+estimate of the drawn wiring, in copies of the testbench), all three
+designs, and the second cut as well, lose their pulses at ss_cold or
+ss_hot at nominal, while tt keeps its gap. The converter's front end, a
+single-ended decision on a small, slow swing, limits every design. A
+lasting mend needs a decision whose duty and edges do not follow the
+swing's slope and the devices' mismatch at 1.08 V, and a gate that makes a
+full pulse from about 90 ps of window at ss.
+
 Mismatch budget against the block runs
 --------------------------------------
 
@@ -1400,6 +1526,17 @@ Divider testbench integration
    at tt the narrowest pulse, the widest and the gap moved by 0.01 ps or
    less. One run at tt with gear took 6.2 CPU minutes on this machine, and
    the drawn core's notes above found the trapezoidal rule at half the time.
+
+   The step then went from 2 ps to 4 ps for every row but the centre
+   spread, which keeps 2 ps through its own condition. On the extracted
+   core (``signoff sim`` of ``signoff/qmod.toml``, tt, ff_cold and ss_hot at
+   4.7 and 5.1 GHz) the pulse gap moved by 0.15 ps at most (7.33 to 7.18 ps
+   at ss_hot and 4.7 GHz), the gap at the switch threshold by 0.18 ps, the
+   switch gates' peak by 2 mV, the smallest swing by 0.005 of vdd and the
+   centre spread by up to 0.011 ps, and a run took 64 to 83 s against 116 to
+   121 s at 2 ps, with five runs beside each other. At ss_cold, samples 1
+   and 2 of the slow pulse rows read the same swing within 0.002 and the
+   same gap within 0.07 ps at either step.
 
 Run times
 ---------

@@ -297,11 +297,17 @@ item stands in ``signoff/pending``.
        of its own and must not be negative.
      - ``switch_gap`` on the divider testbench at every corner and
        frequency, in place on the second cut's directly driven gates.
+   * - DR-25
+     - Mismatch ran at tt only. At ss the converters' duty spread loses or
+       overlaps the pulses in most samples.
+     - S
+     - Pending. Three rival pulse paths held no better.
+     - Pulse rows of ``qmod_core.toml`` at ss over eight samples, and
+       ``make slow-mismatch``.
 
-The reviewers also checked and found no fault in two points: mismatch rows run
-at the typical corner only (24 whole-circuit runs for tx and model, not 72),
-and the stretch row of 40 dBc, which all eight samples reach in about 28% of
-seed sets on the plan's numbers and which gates nothing.
+The reviewers also checked and found no fault in the stretch row of 40 dBc,
+which all eight samples reach in about 28% of seed sets on the plan's numbers
+and which gates nothing.
 
 The second review checked and found no fault in the phasing and sideband, the
 tone plan, the replica bias (an error that the replica shares with all four

@@ -104,17 +104,24 @@ phase wires.
 
 The pulse path is slow at 1.08 V with ss models. At ss_cold and ss_hot the
 pulses overlap at 4.9 and 5.1 GHz, and output power falls to about
--8.5 dBm. The converters' threshold mismatch spreads image rejection below
-the limit in one of the eight samples, and the pulse path draws about 7.7 mA
-against the 4.1 mA planned, which takes supply power to 19.56 mW.
+-8.5 dBm. Over mismatch at ss_cold and ss_hot the modulator does not work:
+the pulse gates need more overlap of their input phases than a quarter
+period there, the converters' mismatch moves the phases' duty by several
+percent, and the pulses are lost or overlap in nearly every sample, so no
+sample of eight at either corner keeps an SSB margin of 20 dB. At tt the
+same mismatch spreads image rejection below the limit in one of the eight
+samples and in 20 of the model's 100, and takes LO leakage to -27.1 dBc in
+one of the 100. The pulse path draws about 7.7 mA against the 4.1 mA
+planned, which takes supply power to 19.56 mW.
 A third cut, with every pulse timed from two rising edges and the switch
 gates AC-coupled to a bias that follows their threshold, was built in three
 designs side by side on the pulse path testbench, and the one that made
 pulses at every corner on the schematic was drawn. It is not in the
 product: on its extracted core it made no pulses at ss_hot, and on the
 schematic its counter-IM3 at tt read -43.7 dBc once settled.
-`doc/design_notes.rst` gives each failure with its cause and the attempts
-made, and `doc/design_review.rst` the review of the plan with the test that
+Three more pulse paths were built side by side for the slow corners'
+mismatch and none held there. `doc/design_notes.rst` gives each failure
+with its cause and the attempts made, and `doc/design_review.rst` the review of the plan with the test that
 covers each finding.
 
 One whole-circuit tx session with the core extracted (the parameter run of
