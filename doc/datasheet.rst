@@ -6,7 +6,7 @@ body-worn patch monitor, in IHP SG13G2 on sg13_lv devices at 1.2 V. It
 upconverts a differential I/Q baseband to the 2.400 to 2.4835 GHz band with
 a 25% duty-cycle passive voltage-mode mixer and delivers about -5.5 dBm into
 50 ohm at the typical corner (the row table of this sheet is from the CI
-run of 72a5697 and its plots and budget from that of d9bf810, with the core
+run of 098e7aa and its plots and budget from that of d9bf810, with the core
 extracted, or from the model where it says so). Without mismatch its image
 rejection is 33 dBc or more, untrimmed, and its LO leakage -47.6 dBc or
 lower before trim, at every corner. Over mismatch it does not meet the
@@ -88,8 +88,10 @@ Performance
 -----------
 
 The table gives every row of the sign-off at every corner, from the CI run
-of 72a5697 (``signoff run`` of each configuration, which ``make check``
-makes). The plots and the error budget below come from the earlier CI run of
+of 098e7aa (``signoff run`` of each configuration, which ``make check``
+makes). The rows marked sweep come from ``make slow-mismatch`` on the same
+circuit, outside CI, where an SSB margin of -100 dB marks a wanted sideband
+under -30 dBm, and the row marked record from the mismatch record below. The plots and the error budget below come from the earlier CI run of
 d9bf810, on the same circuit but for the driver's pull-up, which is now
 rsil in place of rppd. In the view column, extracted means the core simulated from its
 Magic extraction with the driver, balun, bias cell and trim DAC from their
@@ -100,32 +102,39 @@ The divider rows take the worst of 4.7, 4.9 and 5.1 GHz, and the start-up
 row the worst of the three supply ramps. A row marked no stands in
 ``signoff/pending`` with its reason.
 
-===================================  ====================================  ================  =======  =======================  =======  ===========  ===================
-Row                                  Limit                                 tt                ss_cold  ss_hot                   ff_cold  Met          View
-===================================  ====================================  ================  =======  =======================  =======  ===========  ===================
-function_typical (SSB margin)        at least 20 dB at tt                  50.74                                                        yes          extracted
-function (SSB margin)                at least 20 dB                        50.74             36.98    41.38                    41.85    yes          extracted
-image_rejection                      at least 33 dBc                       65.51             37.68    45.22                    71.82    yes          extracted
-image_rejection_mismatch             at least 33 dBc, 8 samples            29.97 to 48.51                                               no           extracted
-image_rejection_stretch              at least 40 dBc, 8 samples (stretch)  29.97 to 48.51                                               stretch, no  extracted
-lo_leakage                           at most -30 dBc                       -55.50            -47.63   -48.96                   -55.10   yes          extracted
-lo_leakage_mismatch                  at most -30 dBc, 8 samples            -54.50 to -45.87                                             yes          extracted
-counter_im3                          at most -45 dBc at tt                 -50.74                                                       yes          extracted
-output_power                         at least -6 dBm                       -5.50             -8.24    -8.56                    -2.98    no           extracted
-supply_power                         at most 17 mW at tt                   19.56                                                        no           extracted
-divider_order                        1 at 4.7, 4.9, 5.1 GHz                1                 1        1                        1        yes          extracted
-bias_startup                         at most 1000 ns                       37.7              52.8     56.3                     23.9     yes          schematic
-model_agreement                      at most 2 dB                          0.93              0.12     1.10                     0.53     yes          model and extracted
-model_agreement_mismatch             at most 2 dB, 8 samples               0.03 to 0.62                                                 yes          model and extracted
-pulse_gap                            at least 0 ps (own row)               8.15              -47.38   -143.99                  3.34     no           extracted
-switch_gap                           at least 0 ps (own row)               10.92             -30.89   -32.49, none at 5.1 GHz  2.10     no           extracted
-switch_gate_max_v                    at most 1.5 V (own row)               1.27              1.17     1.15                     1.38     yes          extracted
-driver_vds_max                       at most 1.5 V (own row)               1.20              1.08     1.08                     1.32     yes          extracted
-model_band_irr                       at least 33 dBc at tt (own row)       65.41                                                        yes          model
-trim_full_scale                      at least -30 dBc at ss_hot (own row)                             -29.51                            yes          model
-pulse_centre_spread                  at most 0.35 ps (qmod_core)           0.196             1.503    2.366                    0.108    no           extracted
-divider_order, ss with bcs passives  1 at ss_bcs_cold (qmod_crossed)       1 (ss_bcs_cold)                                              yes          extracted
-===================================  ====================================  ================  =======  =======================  =======  ===========  ===================
+===================================  =============================================  ================  ================  =======================  =======  ===========  ===================
+Row                                  Limit                                          tt                ss_cold           ss_hot                   ff_cold  Met          View
+===================================  =============================================  ================  ================  =======================  =======  ===========  ===================
+function_typical (SSB margin)        at least 20 dB at tt                           50.74                                                                 yes          extracted
+function (SSB margin)                at least 20 dB                                 50.74             36.98             41.38                    41.85    yes          extracted
+image_rejection                      at least 33 dBc                                65.51             37.68             45.22                    71.82    yes          extracted
+image_rejection_mismatch             at least 33 dBc, 8 samples                     29.97 to 48.51                                                        no           extracted
+image_rejection_stretch              at least 40 dBc, 8 samples (stretch)           29.97 to 48.51                                                        stretch, no  extracted
+lo_leakage                           at most -30 dBc                                -55.50            -47.63            -48.96                   -55.10   yes          extracted
+lo_leakage_mismatch                  at most -30 dBc, 8 samples                     -54.50 to -45.87                                                      yes          extracted
+counter_im3                          at most -45 dBc at tt                          -50.74                                                                yes          extracted
+output_power                         at least -6 dBm                                -5.50             -8.24             -8.56                    -2.98    no           extracted
+supply_power                         at most 17 mW at tt                            19.56                                                                 no           extracted
+divider_order                        1 at 4.7, 4.9, 5.1 GHz                         1                 1                 1                        1        yes          extracted
+bias_startup                         at most 1000 ns                                37.7              52.8              56.3                     23.9     yes          schematic
+model_agreement                      at most 2 dB                                   0.93              0.12              1.10                     0.53     yes          model and extracted
+model_agreement_mismatch             at most 2 dB, 8 samples                        0.03 to 0.62                                                          yes          model and extracted
+pulse_gap                            at least 0 ps (own row)                        8.14              -47.72            -144.27                  3.35     no           extracted
+switch_gap                           at least 0 ps (own row)                        10.92             -31.20            -33.05, none at 5.1 GHz  2.12     no           extracted
+switch_gate_max_v                    at most 1.5 V (own row)                        1.27              1.17              1.15                     1.38     yes          extracted
+driver_vds_max                       at most 1.5 V (own row)                        1.20              1.08              1.08                     1.32     yes          extracted
+model_band_irr                       at least 33 dBc at tt (own row)                65.41                                                                 yes          model
+trim_full_scale                      at least -30 dBc at ss_hot (own row)                                               -29.51                            yes          model
+pulse_centre_spread                  at most 0.35 ps (qmod_core)                    0.196             1.503             2.366                    0.108    no           extracted
+divider_order, ss with bcs passives  1 at ss_bcs_cold (qmod_crossed)                1 (ss_bcs_cold)                                                       yes          extracted
+pulse_swing_slow_mismatch            at least 0.9 of vdd_lo, 8 samples (qmod_core)                    0 to 1.10         0 to 0.48                         no           extracted
+pulse_order_slow_mismatch            1, 8 samples (qmod_core)                                         1 in 2 of 8       1 in 0 of 8                       no           extracted
+pulse_gap_slow_mismatch              at least 0 ps, 8 samples (qmod_core)                             -350.01 to -3.18  -358.85 to -102.59                no           extracted
+function_slow_mismatch               at least 20 dB, 8 samples (sweep)                                -100 to 25.69     -100 to 16.67                     no           extracted
+image_rejection_slow_mismatch        at least 33 dBc, 8 samples (sweep)                               -0.46 to 25.69    -0.56 to 16.67                    no           extracted
+lo_leakage_slow_mismatch             at most -30 dBc, 8 samples (sweep)                               -41.89 to 48.21   -30.38 to 13.53                   no           extracted
+model_lo_leakage_long                at most -30 dBc, 100 samples (record)          -65.5 to -27.1                                                        no           model
+===================================  =============================================  ================  ================  =======================  =======  ===========  ===================
 
 At ss_hot and 5.1 GHz the pulses are no longer four clean quarters, and
 they never cross the switch threshold apart, so switch_gap prints no value

@@ -686,13 +686,14 @@ threshold, and where it rises, they overlap and their order breaks. At tt a
 25% overlap is enough, but sample 51 of the 100-sample record, whose pulse
 edges are off their quarters by up to 59 ps, leaks -27.1 dBc (model).
 
-Three rival pulse paths were then built side by side on the pulse path
-testbench (``benches/pulse_path.sp``, ``signoff sim``, schematic), each run
-at every corner at 4.7, 4.9 and 5.1 GHz and over samples 1 to 8 at 4.8 GHz
-at ss_cold, ss_hot and tt. The second cut on the same testbench makes no
+Three rival pulse paths, and then a fourth from the first and the third,
+were built on the pulse path testbench (``benches/pulse_path.sp``,
+``signoff sim``, schematic), each run at every corner at 4.7, 4.9 and
+5.1 GHz and over samples 1 to 8 at 4.8 GHz at ss_cold, ss_hot and tt. The second cut on the same testbench makes no
 full pulse at ss_hot (swing 0.44 at 4.8 GHz) and overlaps by 28 to 87 ps in
-samples 1 and 2 at ss_cold. None of the three holds over mismatch at ss, so
-the product keeps the second cut.
+samples 1 and 2 at ss_cold. Of the four, only the last holds over mismatch
+at ss on the schematic, and it has no margin for the drawn wiring, so the
+product keeps the second cut.
 
 Rising edges, direct drive
    Each pulse starts on one phase's rising edge and ends on the next
@@ -745,8 +746,30 @@ Four-stage converter, overlap gate
    up to 29 ps. The rising edges spread by 2.13 degrees at tt (``make
    pulse-mismatch``), against 2.78 for the second cut.
 
+Centred four-stage converter, rising-edge gate
+   The fourth design combines the two findings above: the four-stage
+   converter with its second stage centred (signal inverter 3 um and 6 um,
+   then 1.5 um and 3 um, 2 um and 4 um, 5 um and 10 um) keeps the phases
+   near 50%, and the rising-edge gate (b inverter 5 um and 6 um, 7.5 um
+   stack with a on top, pull-ups of 1 um on a and 7.5 um on the inverted
+   b, then 8 um and 5.5 um, 6.5 um and 12.5 um, 17 um and 17 um) needs the
+   duty only to stay inside its window. The testbench shunts every node
+   through 1 Tohm (``rshunt``) for this design, because the operating point
+   of samples 6 and 7 at ss_cold failed in the bias cell without it. Every
+   corner and frequency passes (gaps of 6.2 ps at tt, 3.9 ps at ff_cold and
+   14.5 to 18.1 ps at ss, lowest swing 0.979 at ss_hot and 5.1 GHz, tops of
+   1.25 V and 33.1 ohm at tt, 6.64 to 7.07 mA), and so does every sample of
+   eight at tt, ss_cold and ss_hot: the duty stays within 48.1 to 55.5%,
+   at least 5.9 points inside the window, the lowest swing is 0.960 (ss_hot,
+   sample 5) and the smallest gap 1.44 ps (tt, sample 5). The rising edges
+   spread by 2.24 degrees at tt (``make pulse-mismatch``). It is the only
+   design of the four that holds the slow corners over the samples on the
+   schematic, but with 10 fF on its internal nodes its swing falls to 0.92
+   at ss_cold and 0.80 at ss_hot at 4.8 GHz, and at 5.1 GHz neither ss
+   corner makes a pulse, because every converter stage is then slew-bound.
+
 With 10 fF added on every internal node of the converter and the gate (an
-estimate of the drawn wiring, in copies of the testbench), all three
+estimate of the drawn wiring, in copies of the testbench), all four
 designs, and the second cut as well, lose their pulses at ss_cold or
 ss_hot at nominal, while tt keeps its gap. The converter's front end, a
 single-ended decision on a small, slow swing, limits every design. A
@@ -1605,6 +1628,21 @@ Switch rows and start-up loads: CI
    brought to that run, ``.ci/run`` was run once more the same way on a
    fresh clone of 5183dc1: 40.8 minutes and 218.3 CPU minutes, exit 0, the
    same figures and verdicts.
+
+Slow corners' pulse rows: CI
+   ``.ci/run`` on a fresh clone of 098e7aa, with an empty HOME, only PATH,
+   PDK_ROOT and CI in its environment, a copy of the shared folder beside it
+   and other simulations on three cores, took 45.8 minutes on eight cores
+   and 205.5 CPU minutes (user and system time of the shell), and ended with
+   exit 0: SIGNOFF OPEN for ``qmod.toml`` (14 of 19 rows met, as before),
+   SIGNOFF OPEN for ``qmod_core.toml`` (DRC, LVS and extraction passed, the
+   centre spread and the three slow pulse rows pending) and SIGNOFF PASS for
+   ``qmod_crossed.toml``. The sixteen sample runs of the slow pulse rows add
+   about 20 CPU minutes at a 4 ps step, and the divider testbench's other
+   runs, now at 4 ps but for the centre spread, cost about a third less than
+   at 2 ps, so the whole CI took 12.8 CPU minutes less than the run of
+   5183dc1 (218.3). It is near the budget of about 200 CPU minutes, which
+   is not met.
 
 First cut
    One whole-circuit tx run (73 ns at steps of 1 ps or less) took 15 CPU

@@ -27,13 +27,18 @@ This is the second cut of every block at the transistor level, with the
 core (divider, pulse generator and both switch quads) drawn in `layout/`
 and extracted, and the real-number model of the whole modulator in
 `model/`. Every figure below comes from `signoff run` in the CI run of
-commit 72a5697 (the run that `make check` makes), with the core
+commit 098e7aa (the run that `make check` makes), with the core
 simulated from its Magic extraction (every finger a device, wiring
 capacitance, no wire resistance) and the driver, balun, bias cell and trim
 DAC from their schematics. The tx figures come from one whole-circuit
 session a corner at a 2xLO of 4.8 GHz, the mismatch rows from eight
-fixed-seed samples at tt, and the divider rows from 4.7, 4.9 and 5.1 GHz.
-The start-up rows simulate the bias cell with the divider and the pulse
+fixed-seed samples at tt (at ss_cold and ss_hot where the row says slow),
+and the divider rows from 4.7, 4.9 and 5.1 GHz. The rows marked
+`make slow-mismatch` come from that target's run on the same circuit
+outside CI, where an SSB margin of -100 dB marks a wanted sideband under
+-30 dBm, and the row marked `make mismatch` from the 100-sample record of
+57f607c, whose circuit is the same but for the driver's pull-up. The
+start-up rows simulate the bias cell with the divider and the pulse
 path from the schematics. Rows marked model come from the model, whose parameters the tx
 session reads from its own parameter run on the extracted core. A row that
 is not met stands in `signoff/pending` with its reason.
@@ -54,14 +59,21 @@ is not met stands in `signoff/pending` with its reason.
 | bias_startup | at most 1000 ns | 37.7 | 52.8 | 56.3 | 23.9 | yes | schematic |
 | model_agreement | at most 2 dB | 0.93 | 0.12 | 1.10 | 0.53 | yes | model and extracted |
 | model_agreement_mismatch | at most 2 dB, 8 samples | 0.03 to 0.62 |  |  |  | yes | model and extracted |
-| pulse_gap | at least 0 ps (own row) | 8.15 | -47.38 | -143.99 | 3.34 | no | extracted |
-| switch_gap | at least 0 ps (own row) | 10.92 | -30.89 | -32.49, none at 5.1 GHz | 2.10 | no | extracted |
+| pulse_gap | at least 0 ps (own row) | 8.14 | -47.72 | -144.27 | 3.35 | no | extracted |
+| switch_gap | at least 0 ps (own row) | 10.92 | -31.20 | -33.05, none at 5.1 GHz | 2.12 | no | extracted |
 | switch_gate_max_v | at most 1.5 V (own row) | 1.27 | 1.17 | 1.15 | 1.38 | yes | extracted |
 | driver_vds_max | at most 1.5 V (own row) | 1.20 | 1.08 | 1.08 | 1.32 | yes | extracted |
 | model_band_irr | at least 33 dBc at tt (own row) | 65.41 |  |  |  | yes | model |
 | trim_full_scale | at least -30 dBc at ss_hot (own row) |  |  | -29.51 |  | yes | model |
 | pulse_centre_spread | at most 0.35 ps (qmod_core) | 0.196 | 1.503 | 2.366 | 0.108 | no | extracted |
 | divider_order, ss with bcs passives | 1 at ss_bcs_cold (qmod_crossed) | 1 (ss_bcs_cold) |  |  |  | yes | extracted |
+| pulse_swing_slow_mismatch | at least 0.9 of vdd_lo, 8 samples (qmod_core) |  | 0 to 1.10 | 0 to 0.48 |  | no | extracted |
+| pulse_order_slow_mismatch | 1, 8 samples (qmod_core) |  | 1 in 2 of 8 | 1 in 0 of 8 |  | no | extracted |
+| pulse_gap_slow_mismatch | at least 0 ps, 8 samples (qmod_core) |  | -350.01 to -3.18 | -358.85 to -102.59 |  | no | extracted |
+| function_slow_mismatch | at least 20 dB, 8 samples (`make slow-mismatch`) |  | -100 to 25.69 | -100 to 16.67 |  | no | extracted |
+| image_rejection_slow_mismatch | at least 33 dBc, 8 samples (`make slow-mismatch`) |  | -0.46 to 25.69 | -0.56 to 16.67 |  | no | extracted |
+| lo_leakage_slow_mismatch | at most -30 dBc, 8 samples (`make slow-mismatch`) |  | -41.89 to 48.21 | -30.38 to 13.53 |  | no | extracted |
+| model_lo_leakage_long | at most -30 dBc, 100 samples (`make mismatch`) | -65.5 to -27.1 |  |  |  | no | model |
 
 The model agrees with the transistors' two-tone run within
 1.10 dB at every corner and sample. driver_vds_max is the largest
