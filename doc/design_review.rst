@@ -299,10 +299,10 @@ item stands in ``signoff/pending``.
        frequency, in place on the second cut's directly driven gates.
    * - DR-25
      - Mismatch ran at tt only. At ss the converters' duty spread loses or
-       overlaps the pulses in most samples.
+       overlaps most samples' pulses.
      - S
-     - Pending. Three rival pulse paths held no better.
-     - Pulse rows of ``qmod_core.toml`` at ss over eight samples, and
+     - Pending. One of four pulse paths held, on the schematic only.
+     - Pulse rows of ``qmod_core.toml`` at ss over eight samples,
        ``make slow-mismatch``.
 
 The reviewers also checked and found no fault in the stretch row of 40 dBc,
