@@ -21,7 +21,7 @@ F2LO = 4.8e9
 STOP = 6e-9
 
 
-def write_run(directory, current_a=3e-3, shift_v=0.0, drop=None, k_on=2e-3):
+def write_run(directory, current_a=3e-3, shift_v=0.0, drop=None, k_on=2e-3, dead=None):
     """A run with 95 ps switch gate pulses from shift_v to 1.2 V + shift_v, channels
     at 0.3 V, a flat pulse path current, and a replica whose on-current is
     k_on (Vg - 0.7) with 10 mV across it."""
@@ -29,7 +29,7 @@ def write_run(directory, current_a=3e-3, shift_v=0.0, drop=None, k_on=2e-3):
     columns = {}
     pulses = pulse_set(time, [95e-12] * 4)
     for name, wave in zip(phases.PULSES, pulses):
-        columns[name] = wave + shift_v
+        columns[name] = (0.0 * wave if name == dead else wave) + shift_v
     for name in phases.CHANNELS:
         columns[name] = np.full_like(time, 0.3)
     columns["ipulse"] = np.full_like(time, current_a)
@@ -77,6 +77,19 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(printed["switch_gate_max_v"], 1.5, delta=0.01)
         self.assertAlmostEqual(printed["switch_on_ohm"], 6.25, delta=0.1)
 
+    def test_dead_pulse_prints_shape_only(self):
+        print("  p180 flat: swing 0, order broken, no timing figures")
+        with tempfile.TemporaryDirectory() as directory:
+            write_run(directory, dead="p180")
+            result, printed = run_tool(directory)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(printed["pulse_swing_min"], 0.0)
+        self.assertEqual(printed["pulse_order_ok"], 0.0)
+        self.assertNotIn("switch_on_ohm", printed)
+        self.assertIn("pulse_path_ma", printed)
+        self.assertNotIn("pulse_gap_min_ps", printed)
+        self.assertIn("no rising edge", result.stderr)
+
     def test_missing_column_fails(self):
         with tempfile.TemporaryDirectory() as directory:
             write_run(directory, drop="ipulse")
@@ -89,7 +102,7 @@ class Figures(unittest.TestCase):
             write_run(directory, k_on=0.0)
             result, printed = run_tool(directory)
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("no current", result.stderr)
+        self.assertIn("no current anywhere", result.stderr)
 
 
 if __name__ == "__main__":

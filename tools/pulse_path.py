@@ -22,12 +22,15 @@ def high_level(time, wave, start, stop):
 
 
 def on_resistance(vg, ion, gate):
-    """10 mV over the replica's current at the given gate voltage."""
+    """10 mV over the replica's current at the given gate voltage, or None
+    where the replica carries no current at that voltage."""
     if gate < vg[0] or gate > vg[-1]:
         raise WaveError(f"gate level {gate:.3f} V lies outside the replica sweep")
+    if not np.any(np.abs(ion) > 0):
+        raise WaveError("the replica carries no current anywhere in its sweep")
     current = float(np.interp(gate, vg, np.abs(ion)))
     if current <= 0:
-        raise WaveError("the replica carries no current at the gates' high level")
+        return None
     return ON_VDS_V / current
 
 
@@ -53,7 +56,10 @@ def figures(time, waves, vg, ithr, ion, f2lo):
     out["switch_gate_max_v"] = gate_peak(gates, [0.0] + [named[name] for name in CHANNELS])
     tops = [high_level(time, gate, start, stop) for gate in gates]
     out["switch_gate_high_v"] = min(tops)
-    out["switch_on_ohm"] = on_resistance(vg, ion, min(tops))
+    # A gate that never rises to conduction has no on-resistance
+    resistance = on_resistance(vg, ion, min(tops))
+    if resistance is not None:
+        out["switch_on_ohm"] = resistance
     inside = (time >= start) & (time <= stop)
     # the supply current averaged over whole LO periods of the window
     out["pulse_path_ma"] = float(np.trapezoid(named["ipulse"][inside], time[inside])

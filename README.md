@@ -116,11 +116,12 @@ phase wires.
 
 The pulse path is slow at 1.08 V with ss models. At ss_cold and ss_hot the
 pulses overlap at 4.9 and 5.1 GHz, and output power falls to about
--8.5 dBm. Over mismatch at ss_cold and ss_hot the modulator does not work:
+-8.5 dBm. Over mismatch at ss_cold and ss_hot the modulator mostly does not work:
 the pulse gates need more overlap of their input phases than a quarter
 period there, the converters' mismatch moves the phases' duty by several
-percent, and the pulses are lost or overlap in nearly every sample, so no
-sample of eight at either corner keeps an SSB margin of 20 dB. At tt the
+percent, and the pulses are lost or overlap in nearly every sample, so 15
+of the 16 samples miss the SSB margin of 20 dB and every one misses image
+rejection. At tt the
 same mismatch spreads image rejection below the limit in one of the eight
 samples and in 20 of the model's 100, and takes LO leakage to -27.1 dBc in
 one of the 100. The pulse path draws about 7.7 mA against the 4.1 mA
@@ -203,5 +204,5 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 | `model/` | the real-number SystemVerilog model `qmod` and the testbench that runs one tone pair through it |
 | `tools/` | measurements run after each bench: tone figures and driver voltages, the model's parameters and figures, phase order, pulse timing and the switch gates, settling, the pulse path figures, the pulse-edge mismatch run, and the datasheet's plots |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`qmod.toml` for the whole circuit with the core extracted, `qmod_core.toml` for the drawn core, `qmod_crossed.toml` for a crossed corner), the locked limits, the pending list, and in `sweeps/` the crossed corners and the long mismatch record run outside CI |
+| `signoff/` | the sign-off configurations (`qmod.toml` for the whole circuit with the core extracted, `qmod_core.toml` for the drawn core, `qmod_crossed.toml` for a crossed corner), the locked limits, the pending list, and in `sweeps/` the crossed corners, the long mismatch record, the whole-circuit mismatch rows at the slow corners and the pulse path testbench, run outside CI |
 | `doc/` | the datasheet with its plots, the design review, the design notes and the picture of the drawn core |
