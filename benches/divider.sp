@@ -10,9 +10,9 @@ qmod divider testbench
 
 .param bbcm=0.3 lopeak=0.1
 
-* Largest time step. A 4 ps step moves the pulse and switch gaps by 0.2 ps
-* at most against 2 ps at about two thirds of the cost, while the core's centre spread
-* row takes 2 ps.
+* Largest time step. Against 2 ps, a 4 ps step moves the gaps by 0.2 ps at
+* most where the pulses are clean and by 0.6 ps where they overlap, at about
+* two thirds of the cost. The core's centre spread row takes 2 ps.
 .param tmax=4p
 .csparam tmax_run={tmax}
 

@@ -1559,7 +1559,10 @@ Divider testbench integration
    centre spread by up to 0.011 ps, and a run took 64 to 83 s against 116 to
    121 s at 2 ps, with five runs beside each other. At ss_cold, samples 1
    and 2 of the slow pulse rows read the same swing within 0.002 and the
-   same gap within 0.07 ps at either step.
+   same gap within 0.07 ps at either step. Where the pulses overlap, the CI
+   run of 098e7aa moved further against the CI run of 72a5697: the pulse
+   gap by 0.34 ps at ss_cold and 5.1 GHz and the gap at the switch
+   threshold by 0.56 ps at ss_hot and 4.9 GHz.
 
 Run times
 ---------
