@@ -768,6 +768,21 @@ Centred four-stage converter, rising-edge gate
    at ss_cold and 0.80 at ss_hot at 4.8 GHz, and at 5.1 GHz neither ss
    corner makes a pulse, because every converter stage is then slew-bound.
 
+   In the whole circuit (``signoff sim`` of the tx testbench and of
+   ``make slow-mismatch``'s configuration on the schematic, 4.8 GHz) it
+   gives at tt an SSB margin of 47.1 dB, 91.7 dBc of image rejection,
+   -57.6 dBc of LO leakage, -47.1 dBc of counter-IM3, -5.15 dBm and
+   19.26 mW, but the model then reads 79.8 dBc, 11.8 dB from the
+   transistors. At ss_hot it gives 72.1 dBc and -61.3 dBc, but -10.84 dBm
+   against -8.56 dBm for the second cut extracted. At ss_cold its
+   operating point does not converge (a singular matrix in the driver's
+   gate bias, then the transient's own operating point fails), nor in four
+   of the eight samples there. The samples that run all modulate and keep
+   LO leakage within -34.5 to -49.8 dBc, but image rejection reads 18.0 to
+   33.4 dBc at ss_cold and 18.0 to 31.2 dBc at ss_hot, because the paths'
+   gains at the summing node differ by up to 14% and the pulse edges by up
+   to 13.6 ps, and output power reads -9.3 to -11.5 dBm.
+
 With 10 fF added on every internal node of the converter and the gate (an
 estimate of the drawn wiring, in copies of the testbench), all four
 designs, and the second cut as well, lose their pulses at ss_cold or
