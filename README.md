@@ -132,9 +132,10 @@ designs side by side on the pulse path testbench, and the one that made
 pulses at every corner on the schematic was drawn. It is not in the
 product: on its extracted core it made no pulses at ss_hot, and on the
 schematic its counter-IM3 at tt read -43.7 dBc once settled.
-Four more pulse paths were built for the slow corners' mismatch. One held
-there on the schematic but lost its pulses at ss with an estimate of the
-drawn wiring added, so the product keeps the second cut. `doc/design_notes.rst` gives each failure
+Four more pulse paths were built for the slow corners' mismatch. One kept
+its pulses there on the schematic, but lost them at ss once an estimate of
+the drawn wiring was added, and in the whole circuit it still missed image
+rejection over those samples, so the product keeps the second cut. `doc/design_notes.rst` gives each failure
 with its cause and the attempts made, and `doc/design_review.rst` the review of the plan with the test that
 covers each finding.
 
