@@ -783,6 +783,32 @@ Centred four-stage converter, rising-edge gate
    gains at the summing node differ by up to 14% and the pulse edges by up
    to 13.6 ps, and output power reads -9.3 to -11.5 dBm.
 
+   The core was then drawn for it (DRC clean, LVS matched, 108.8 by
+   293.1 um with 1425 fF of wiring, every internal node of the converter
+   and the gate between 1.9 and 5.3 fF). Its divider testbench found no
+   operating point on the extracted core until every node was shunted
+   through 1 Gohm (``.options rshunt=1e9``). With that, on the extracted
+   core at 4.8 GHz (``signoff sim`` of ``signoff/qmod_core.toml``):
+
+   =======  =============  ==========  ==================  ==================
+   corner   centre spread  swing       swing over samples  gap over samples
+            (ps)           (of vdd)    (of vdd)            (ps)
+   =======  =============  ==========  ==================  ==================
+   tt       0.163          1.070
+   ss_cold  0.849          1.007       0.808 to 0.989      3.91 to 17.51
+   ss_hot   0.887          0.967       0.450 to 0.931      -5.78 to 18.08
+   ff_cold  0.074          1.069
+   =======  =============  ==========  ==================  ==================
+
+   Samples 1 and 8 at ss_cold and 1, 4, 7 and 8 at ss_hot miss full swing,
+   with the narrowest pulse down to 51 to 77 ps, and sample 1 at ss_hot
+   also loses its order and overlaps. Every corner's divider rows hold (the
+   smallest gaps 5.32 ps at half swing and 3.67 ps at the threshold, at
+   ff_cold and 4.7 GHz), and the tx session at tt gives 52.0 dBc of image
+   rejection (65.51 for the second cut extracted), -59.1 dBc of LO leakage,
+   -47.7 dBc of counter-IM3, -5.65 dBm and 19.27 mW. The tx session at
+   ss_cold found no operating point. The drawn design was not landed.
+
 With 10 fF added on every internal node of the converter and the gate (an
 estimate of the drawn wiring, in copies of the testbench), all four
 designs, and the second cut as well, lose their pulses at ss_cold or

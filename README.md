@@ -133,9 +133,10 @@ pulses at every corner on the schematic was drawn. It is not in the
 product: on its extracted core it made no pulses at ss_hot, and on the
 schematic its counter-IM3 at tt read -43.7 dBc once settled.
 Four more pulse paths were built for the slow corners' mismatch. One kept
-its pulses there on the schematic, but lost them at ss once an estimate of
-the drawn wiring was added, and in the whole circuit it still missed image
-rejection over those samples, so the product keeps the second cut. `doc/design_notes.rst` gives each failure
+its pulses there on the schematic, but drawn and extracted it lost full
+swing in 6 of the 16 samples at ss, and in the whole circuit on the
+schematic it missed image rejection over those samples, so the product
+keeps the second cut. `doc/design_notes.rst` gives each failure
 with its cause and the attempts made, and `doc/design_review.rst` the review of the plan with the test that
 covers each finding.
 
