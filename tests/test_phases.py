@@ -135,6 +135,15 @@ class Pulses(unittest.TestCase):
             phases.pulse_timing(self.time, pulses, 1e-9, 3e-9)
 
 
+class Window(unittest.TestCase):
+    def test_last_eight_periods(self):
+        print("  the settled window is the last eight LO periods")
+        start, stop, period = phases.settled_window(np.array([0.0, 14e-9]), F2LO)
+        self.assertAlmostEqual(period, LO_PERIOD, delta=1e-18)
+        self.assertAlmostEqual(stop, 14e-9, delta=1e-18)
+        self.assertAlmostEqual(stop - start, 8 * LO_PERIOD, delta=1e-18)
+
+
 class Shape(unittest.TestCase):
     def setUp(self):
         self.time = wavegen.uneven_time(0.0, 4e-9)

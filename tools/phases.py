@@ -14,8 +14,6 @@ SWING_FLOOR_V = 0.2
 ORDER = ("I", "Q", "Ib", "Qb")
 PULSES = ("p0", "p90", "p180", "p270")
 PULSE_WINDOW_PERIODS = 8
-# A full pulse swings this share of vdd_lo in every LO period
-FULL_SWING = 0.9
 CHANNELS = ("sum_p", "sum_n", "bbi_p", "bbi_n", "bbq_p", "bbq_n")
 # Constant-current threshold of a switch, per square, read by the decks'
 # replica with its channel at 0.2 V
@@ -121,6 +119,13 @@ def pulse_timing(time, pulses, start, stop, level=None):
     if not gaps:
         raise WaveError("no gap between pulses in the window")
     return min(widths), max(widths), min(gaps), max(means) - min(means)
+
+
+def settled_window(time, f2lo):
+    """The last PULSE_WINDOW_PERIODS LO periods of the record, where the
+    pulses have settled: (start, stop, LO period) in seconds."""
+    period = 2.0 / f2lo
+    return time[-1] - PULSE_WINDOW_PERIODS * period, time[-1], period
 
 
 def pulse_shape(time, pulses, start, stop, period, vdd):
@@ -244,11 +249,8 @@ def main(argv=None):
                            ["i_p", "i_n", "q_p", "q_n"] + list(PULSES) + list(CHANNELS))
         level = switch_level(run_file(arguments.replica))
         gate_max = gate_peak(waves[4:8], [0.0] + waves[8:])
-
-        # Judge the pulses over the last LO periods, where they have settled
-        period = 2.0 / f2lo
-        start = time[-1] - PULSE_WINDOW_PERIODS * period
-        swing, pulses_ok, reason = pulse_shape(time, waves[4:8], start, time[-1], period, vdd)
+        start, stop, period = settled_window(time, f2lo)
+        swing, pulses_ok, reason = pulse_shape(time, waves[4:8], start, stop, period, vdd)
     except WaveError as error:
         fail(str(error))
 
@@ -268,19 +270,19 @@ def main(argv=None):
 
     # Report dead pulses without voiding the divider's own figure
     try:
-        narrow, wide, gap, spread = pulse_timing(time, waves[4:8], start, time[-1])
+        narrow, wide, gap, spread = pulse_timing(time, waves[4:8], start, stop)
         print(f"pulse_width_min_ps = {narrow * 1e12:.2f}")
         print(f"pulse_width_max_ps = {wide * 1e12:.2f}")
         print(f"pulse_gap_min_ps = {gap * 1e12:.2f}")
         print(f"pulse_width_spread_ps = {spread * 1e12:.2f}")
-        _, _, switch_gap, _ = pulse_timing(time, waves[4:8], start, time[-1], level=level)
+        _, _, switch_gap, _ = pulse_timing(time, waves[4:8], start, stop, level=level)
         print(f"switch_gap_min_ps = {switch_gap * 1e12:.2f}")
     except WaveError as error:
         print(f"pulses: {error}", file=sys.stderr)
 
     # Runt pulses still have centres, taken at the middle of their own swing
     try:
-        centres, _ = centre_spread(time, waves[4:8], start, time[-1], 2.0 / f2lo)
+        centres, _ = centre_spread(time, waves[4:8], start, stop, period)
         print(f"pulse_centre_spread_ps = {centres * 1e12:.3f}")
     except WaveError as error:
         print(f"pulse centres: {error}", file=sys.stderr)

@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-from phases import (CHANNELS, PULSE_WINDOW_PERIODS, PULSES, THRESHOLD_A, gate_peak, pulse_shape,
-                    pulse_timing, switch_threshold)
+from phases import (CHANNELS, PULSES, THRESHOLD_A, gate_peak, pulse_shape, pulse_timing,
+                    settled_window, switch_threshold)
 from waves import WaveError, fail, load, parameter, run_file
 
 ON_VDS_V = 0.01
@@ -34,23 +34,12 @@ def on_resistance(vg, ion, gate):
     return ON_VDS_V / current
 
 
-def shape(time, waves, f2lo, vdd):
-    """Smallest pulse swing as a share of vdd, and the pulses' order."""
-    period = 2.0 / f2lo
-    stop = time[-1]
-    start = stop - PULSE_WINDOW_PERIODS * period
-    swing, ok, reason = pulse_shape(time, waves[:len(PULSES)], start, stop, period, vdd)
-    return {"pulse_swing_min": swing, "pulse_order_ok": ok}, reason
-
-
 def figures(time, waves, vg, ithr, ion, f2lo):
     """The gates' peak and high level, the on-resistance there and the pulse
     path's current."""
     named = dict(zip(PULSES + CHANNELS + ("ipulse",), waves))
     gates = [named[name] for name in PULSES]
-    period = 2.0 / f2lo
-    stop = time[-1]
-    start = stop - PULSE_WINDOW_PERIODS * period
+    start, stop, _ = settled_window(time, f2lo)
     out = {}
     out["switch_level_v"] = switch_threshold(vg, np.abs(ithr), THRESHOLD_A)
     out["switch_gate_max_v"] = gate_peak(gates, [0.0] + [named[name] for name in CHANNELS])
@@ -71,8 +60,7 @@ def timing(time, waves, level, f2lo):
     """Narrowest pulse and smallest gaps at half swing and at the switch
     threshold."""
     gates = waves[:len(PULSES)]
-    stop = time[-1]
-    start = stop - PULSE_WINDOW_PERIODS * 2.0 / f2lo
+    start, stop, _ = settled_window(time, f2lo)
     narrow, _, gap, _ = pulse_timing(time, gates, start, stop)
     _, _, switch_gap, _ = pulse_timing(time, gates, start, stop, level=level)
     return {"pulse_width_min_ps": narrow * 1e12, "pulse_gap_min_ps": gap * 1e12,
@@ -90,12 +78,13 @@ def main(argv=None):
         time, waves = load(run_file("pulse_path.dat"),
                            list(PULSES) + list(CHANNELS) + ["ipulse"])
         vg, (ithr, ion) = load(run_file("replica.dat"), ["ithr", "ion"])
-        pulses, reason = shape(time, waves, f2lo, vdd)
+        start, stop, period = settled_window(time, f2lo)
+        swing, ok, reason = pulse_shape(time, waves[:len(PULSES)], start, stop, period, vdd)
         result = figures(time, waves, vg, ithr, ion, f2lo)
     except WaveError as error:
         fail(str(error))
-    print(f"pulse_swing_min = {pulses['pulse_swing_min']:.4f}")
-    print(f"pulse_order_ok = {pulses['pulse_order_ok']}")
+    print(f"pulse_swing_min = {swing:.4f}")
+    print(f"pulse_order_ok = {ok}")
     if reason:
         print(f"pulse order: {reason}", file=sys.stderr)
     for name, value in result.items():
