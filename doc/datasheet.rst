@@ -12,9 +12,11 @@ rejection is 33 dBc or more, untrimmed, and its LO leakage -47.6 dBc or
 lower before trim, at every corner. Over mismatch it does not meet the
 specification yet. At tt one of the eight sign-off samples and 20 of the
 model's 100 fall below 33 dBc of image rejection, and one of the model's 100
-leaks -27.1 dBc. At ss_cold and ss_hot the pulses at the switch gates are
+leaks -27.1 dBc (the mismatch record below). At ss_cold and ss_hot the pulses at the switch gates are
 lost or overlap in nearly every sample, 15 of 16 samples miss the SSB
-margin of 20 dB and every one misses image rejection. A 6-bit offset trim on
+margin of 20 dB and every one misses image rejection (the core's pulse rows
+of that CI run and ``make slow-mismatch`` on the same circuit, extracted
+core). A 6-bit offset trim on
 each baseband path lets a later calibration remove LO leakage.
 
 A 2xLO at 4.7 to 5.1 GHz is divided by two into four 50% phases. CMOS gates

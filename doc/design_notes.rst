@@ -818,6 +818,20 @@ lasting mend needs a decision whose duty and edges do not follow the
 swing's slope and the devices' mismatch at 1.08 V, and a gate that makes a
 full pulse from about 90 ps of window at ss.
 
+Faults met on the testbenches at the slow corners
+   * A tx run whose sample lost a baseband path printed no figure at all,
+     because the post script built the model before it printed the
+     transistors' figures and the model's parameter run failed. It now
+     prints the two-tone figures first and then fails, so the log of a
+     dead sample shows its SSB margin, image rejection and LO leakage.
+   * The pulse path testbench's post script failed on a pulse that never
+     rose, because it read the on-resistance at the lowest gate top and
+     found no current there. It now leaves the on-resistance out in that
+     case and still fails on a replica that carries no current anywhere.
+   * The operating point of the pulse path testbench and of the whole
+     circuit failed at ss_cold in some samples with two of the rival
+     designs. It stands open in ``signoff/pending`` (bias_operating_point).
+
 Mismatch budget against the block runs
 --------------------------------------
 

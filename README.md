@@ -121,10 +121,10 @@ the pulse gates need more overlap of their input phases than a quarter
 period there, the converters' mismatch moves the phases' duty by several
 percent, and the pulses are lost or overlap in nearly every sample, so 15
 of the 16 samples miss the SSB margin of 20 dB and every one misses image
-rejection. At tt the
+rejection (the core's pulse rows and `make slow-mismatch`, extracted core). At tt the
 same mismatch spreads image rejection below the limit in one of the eight
 samples and in 20 of the model's 100, and takes LO leakage to -27.1 dBc in
-one of the 100. The pulse path draws about 7.7 mA against the 4.1 mA
+one of the 100 (the model's record of 57f607c). The pulse path draws about 7.7 mA against the 4.1 mA
 planned, which takes supply power to 19.56 mW.
 A third cut, with every pulse timed from two rising edges and the switch
 gates AC-coupled to a bias that follows their threshold, was built in three
